@@ -25,9 +25,9 @@ def main():
     # operating points at codes 0, 16 and 31, each seeded from the end of its
     # own supply ramp
     probes = "\n".join([
-        "let v_b_a = v(xdut.r0_top) - v(xdut.xcore.a)",
+        "let v_b_a = v(xdut.r0_top) - v(xdut.a)",
         "echo RESULT v_b_a $&v_b_a",
-        "let v_e_c = v(xdut.xcore.e) - v(xdut.xcore.c)",
+        "let v_e_c = v(xdut.e) - v(xdut.c)",
         "echo RESULT v_e_c $&v_e_c",
         "let v_g = v(xdut.vg)",
         "echo RESULT vg $&v_g",

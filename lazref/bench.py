@@ -2,6 +2,7 @@
 # bench.py      Shared deck assembly and ngspice runs for benches
 # =============================================================================
 
+import dataclasses
 import math
 import os
 import re
@@ -14,6 +15,14 @@ from pathlib import Path
 import numpy as np
 
 from lazref import measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Every subcircuit of the design, leaves first. A configuration lists the
+# leaves it judges; the bench adds the schematic of every other one.
+DESIGN_CELLS = ["lazref_core", "lazref_divider", "lazref_ota", "lazref_startup",
+                "lazref_trim", "lazref"]
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 CODE_MID         = 16
@@ -75,7 +84,29 @@ def corner_from_environment(environment=None):
         if not path.is_file():
             raise BenchError(f"missing {path}")
     corner.workdir.mkdir(parents=True, exist_ok=True)
-    return corner
+    return dataclasses.replace(corner, netlist=whole_netlist(corner.netlist, corner.workdir))
+
+
+def whole_netlist(netlist, workdir, cells=DESIGN_CELLS, spice_dir=None):
+    """The sign-off netlist with the schematic of every design cell that it
+    does not define, written to workdir/design.spice."""
+    spice_dir = ROOT / "spice" if spice_dir is None else Path(spice_dir)
+    text = Path(netlist).read_text()
+    defined = {name.lower() for name in SUBCKT_LINE.findall(text)}
+    parts = [text]
+    for cell in cells:
+        if cell.lower() in defined:
+            continue
+        source = spice_dir / f"{cell}.spice"
+        if not source.is_file():
+            raise BenchError(f"no schematic {source} for cell {cell}")
+        schematic = source.read_text()
+        if cell.lower() not in {name.lower() for name in SUBCKT_LINE.findall(schematic)}:
+            raise BenchError(f"{source} does not define {cell}")
+        parts.append(f"* {cell}, schematic\n{schematic}")
+    path = Path(workdir) / "design.spice"
+    path.write_text("\n".join(parts))
+    return path
 
 
 def thermal_voltage(temp_c):

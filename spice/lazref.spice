@@ -4,8 +4,8 @@
 
 .subckt lazref vdd vss vref trim0 trim1 trim2 trim3 trim4
 
-xcore vdd vss vg vcas vn vf a_tap b_tap c_tap e_tap f_tap r0_top r0_bottom vl
-+ lazref_core
+xcore vdd vss vg vcas vn vf a r0_top r0_bottom c d e f a_tap b_tap vl lazref_core
+xdiv  vdd vss vg vcas vn vf c d e f c_tap e_tap f_tap lazref_divider
 
 xa0 vdd vss b_tap a_tap vg vg lazref_ota
 xa1 vdd vss e_tap c_tap vn vg lazref_ota

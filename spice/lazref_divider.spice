@@ -1,0 +1,79 @@
+* =============================================================================
+* lazref_divider.spice      Tap dividers, cascode bias and loop capacitors
+* =============================================================================
+* Unit RD is res_xhigh_po 2.85 x 156 um (112 kOhm).
+
+.subckt lazref_divider vdd vss vg vcas vn vf c d e f c_tap e_tap f_tap
+
+* -----------------------------------------------------------------------------
+* Tap dividers
+* -----------------------------------------------------------------------------
+* 8 RD units (900 kOhm) each, tapped 3/8 up like R1. D carries the same
+* divider as C so that Q2 and Q3 see the same current; its tap is unused.
+xrdc_1 c      rdc_7     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdc_2 rdc_7  rdc_6     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdc_3 rdc_6  rdc_5     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdc_4 rdc_5  rdc_4     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdc_5 rdc_4  c_tap     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdc_6 c_tap  rdc_2     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdc_7 rdc_2  rdc_1     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdc_8 rdc_1  vss       vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+
+xrdd_1 d      rdd_7     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdd_2 rdd_7  rdd_6     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdd_3 rdd_6  rdd_5     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdd_4 rdd_5  rdd_4     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdd_5 rdd_4  d_tap     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdd_6 d_tap  rdd_2     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdd_7 rdd_2  rdd_1     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdd_8 rdd_1  vss       vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+
+xrde_1 e      rde_7     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrde_2 rde_7  rde_6     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrde_3 rde_6  rde_5     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrde_4 rde_5  rde_4     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrde_5 rde_4  e_tap     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrde_6 e_tap  rde_2     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrde_7 rde_2  rde_1     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrde_8 rde_1  vss       vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+
+xrdf_1 f      rdf_7     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdf_2 rdf_7  rdf_6     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdf_3 rdf_6  rdf_5     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdf_4 rdf_5  rdf_4     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdf_5 rdf_4  f_tap     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdf_6 f_tap  rdf_2     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdf_7 rdf_2  rdf_1     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+xrdf_8 rdf_1  vss       vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+
+* -----------------------------------------------------------------------------
+* Cascode bias
+* -----------------------------------------------------------------------------
+* Self-biased through RB (1.6 MOhm), so vcas exists before the core starts
+xmcb vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb_1 vcas rb_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=400
+xrb_2 rb_1 vss  vss sky130_fd_pr__res_xhigh_po_1p41 l=400
+
+* -----------------------------------------------------------------------------
+* Loop capacitors and wire loads
+* -----------------------------------------------------------------------------
+* Core loop dominant pole at vg, referred to vdd to keep supply ripple off V_SG
+xcc0 vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Injection loops, referred to vdd for the same reason. E and F are joined
+* by R5, so A1 and A2 both move their common mode. 29 pF each keeps both
+* loops well below the amplifier's second pole near 400 kHz.
+xcc1 vn vdd sky130_fd_pr__cap_mim_m3_1 w=120 l=120
+xcc2 vf vdd sky130_fd_pr__cap_mim_m3_1 w=120 l=120
+
+* estimated wire loads of the taps and of the nets between blocks; the
+* drawn core's own wiring comes from its extraction
+cw_ct    c_tap  vss 20f
+cw_et    e_tap  vss 20f
+cw_ft    f_tap  vss 20f
+cw_vg    vg     vss 50f
+cw_vn    vn     vss 30f
+cw_vf    vf     vss 20f
+cw_vcas  vcas   vss 50f
+
+.ends lazref_divider
