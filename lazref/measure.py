@@ -533,3 +533,43 @@ def phase_margin(f, T):
     if margin > 180.0:
         margin -= 360.0
     return margin, f_unity
+
+
+# =============================================================================
+# Amplifier output range
+# =============================================================================
+
+def gain_range_margin(levels, gain_db, level, floor_db):
+    """Distance from an output level to the nearer edge of the range in which
+    the gain stays at or above floor_db.
+
+    levels must increase. The edges are interpolated linearly between the
+    samples around each crossing of floor_db. Where no crossing lies on one
+    side, the end of the sweep stands as the edge. The margin is negative,
+    by the distance to the nearest crossing, when the gain at level is below
+    floor_db. ValueError is raised for a level outside the sweep and for a
+    gain that never reaches floor_db.
+    """
+    output = _real_array("levels", levels, minimum=2)
+    gain = _real_array("gain_db", gain_db, minimum=2)
+    _same_length(("levels", output), ("gain_db", gain))
+    _increasing("levels", output)
+    level = _real_scalar("level", level)
+    floor_db = _real_scalar("floor_db", floor_db)
+    if not output[0] <= level <= output[-1]:
+        raise ValueError(f"level {level:g} outside the sweep {output[0]:g} to {output[-1]:g}")
+    if gain.max() < floor_db:
+        raise ValueError(f"gain never reaches {floor_db:g} dB")
+
+    excess = gain - floor_db
+    crossings = []
+    for index in np.flatnonzero(np.sign(excess[:-1]) != np.sign(excess[1:])):
+        fraction = excess[index] / (excess[index] - excess[index + 1])
+        crossings.append(output[index] + fraction * (output[index + 1] - output[index]))
+    crossings = np.asarray(crossings)
+
+    if float(np.interp(level, output, excess)) < 0:
+        return -float(np.min(np.abs(crossings - level)))
+    low = max((edge for edge in crossings if edge <= level), default=output[0])
+    high = min((edge for edge in crossings if edge >= level), default=output[-1])
+    return float(min(level - low, high - level))

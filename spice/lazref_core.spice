@@ -130,15 +130,17 @@ xmc3 d      vcas m3s vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 * -----------------------------------------------------------------------------
 * Injection mirror, gates vn and vf
 * -----------------------------------------------------------------------------
-* M4 carries I_NL plus E's divider current, about 1.1 uA in 36 fingers.
+* M4 carries I_NL plus E's divider current, about 1.1 uA in 72 fingers.
+* The width keeps V_SG low, so vn stays 0.36 V or more at ss, 1.62 V and
+* -40 C, inside A1's high-gain range, without raising gm in weak inversion.
 * A triode PMOS of about 120 kOhm in each source cuts the gm of M4 to M6
 * and eases the compensation of the injection loops. A poly resistor there
 * lets ngspice find a false point with the source node at minus kilovolts.
-xm4  m4s vn m4r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=36 mult=36
+xm4  m4s vn m4r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=72 mult=72
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5  m5s vn m5r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=36 mult=36
+xm5  m5s vn m5r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=72 mult=72
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6  m6s vn m6r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=36 mult=36
+xm6  m6s vn m6r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=72 mult=72
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4  m4r vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
