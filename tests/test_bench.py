@@ -123,3 +123,44 @@ def test_core_check_threshold_scales_with_temperature():
 def test_corner_needs_signoff_environment():
     with pytest.raises(BenchError):
         bench.corner_from_environment({"SIGNOFF_CORNER": "tt"})
+
+
+# =============================================================================
+# Whole netlist from the sign-off netlist and the schematics
+# =============================================================================
+
+LEAF = ".subckt {name} a b\nr1 a b 1k\n.ends {name}\n"
+
+
+def schematics(folder, names):
+    for name in names:
+        (folder / f"{name}.spice").write_text(LEAF.format(name=name))
+    return folder
+
+
+def test_whole_netlist_adds_only_missing_cells(tmp_path):
+    spice = schematics(tmp_path, ["leaf_b", "top"])
+    netlist = tmp_path / "signoff.spice"
+    netlist.write_text("* extracted\n.subckt leaf_a a b\nc1 a b 1f\n.ends leaf_a\n")
+    path = bench.whole_netlist(netlist, tmp_path, cells=["leaf_a", "leaf_b", "top"],
+                               spice_dir=spice)
+    text = path.read_text()
+    assert text.count(".subckt leaf_a") == 1 and "c1 a b 1f" in text
+    assert text.count(".subckt leaf_b") == 1
+    assert text.count(".subckt top") == 1
+    assert text.index(".subckt leaf_a") < text.index(".subckt leaf_b") < text.index(".subckt top")
+
+
+def test_whole_netlist_fails_without_schematic(tmp_path):
+    netlist = tmp_path / "signoff.spice"
+    netlist.write_text(".subckt leaf_a a b\n.ends leaf_a\n")
+    with pytest.raises(BenchError, match="no schematic"):
+        bench.whole_netlist(netlist, tmp_path, cells=["leaf_a", "leaf_b"], spice_dir=tmp_path)
+
+
+def test_whole_netlist_fails_on_wrong_schematic(tmp_path):
+    (tmp_path / "leaf_b.spice").write_text(LEAF.format(name="leaf_c"))
+    netlist = tmp_path / "signoff.spice"
+    netlist.write_text("* empty\n")
+    with pytest.raises(BenchError, match="does not define"):
+        bench.whole_netlist(netlist, tmp_path, cells=["leaf_b"], spice_dir=tmp_path)
