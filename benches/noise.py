@@ -23,12 +23,14 @@ def main():
     code = bench.trimmed_code(corner)
 
     # netlist with the poly bodies' thermal noise restored
-    text, count = bench.with_body_noise(bench.netlist_text(corner))
+    original = bench.netlist_text(corner)
+    text, count = bench.with_body_noise(original)
     netlist = corner.workdir / "cells_noise.spice"
     netlist.write_text(text)
     print(f"# body noise added to {count} poly resistors")
 
-    load_bodies = [f"onoise_r.xdut.xcore.xnoise_rl_{index}.rnoise" for index in range(5)]
+    load_bodies = [f"onoise_r.xdut.xcore.xnoise_{name[1:].lower()}.rnoise"
+                   for name in bench.resistor_chain(original, "lazref_core", "vl")]
     control = "\n".join([
         f"option temp={corner.temp:g}",
         "op",

@@ -467,6 +467,47 @@ def with_body_noise(text):
     return BODY_NOISE_CELL + "\n".join(out) + "\n", count
 
 
+def resistor_chain(text, subckt, start):
+    """Poly resistors of a subcircuit reached from the port start through
+    its inner nets, in the order found.
+
+    Works on the schematic and on an extracted netlist alike, because it
+    follows connectivity, not net names. A port other than start ends the
+    chain, so the chain of R_L stops at vss."""
+    lines = joined_lines(text)
+    begin = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", subckt.lower()]), None)
+    if begin is None:
+        raise BenchError(f"no subcircuit {subckt} in the netlist")
+    ports = {net.lower() for net in lines[begin].split()[2:]}
+    if start.lower() not in ports:
+        raise BenchError(f"{start} is not a port of {subckt}")
+
+    resistors = []
+    for line in lines[begin + 1:]:
+        fields = line.split()
+        if fields and fields[0].lower().startswith(".ends"):
+            break
+        if len(fields) >= 5 and fields[0].lower().startswith("x") \
+                and RESISTOR_CELL.match(fields[4]):
+            resistors.append((fields[0], fields[1].lower(), fields[2].lower()))
+
+    found, frontier, seen = [], [start.lower()], {start.lower()}
+    while frontier:
+        net = frontier.pop(0)
+        for name, one, other in resistors:
+            if name in found or net not in (one, other):
+                continue
+            found.append(name)
+            far = other if net == one else one
+            if far not in seen and far not in ports:
+                seen.add(far)
+                frontier.append(far)
+    if not found:
+        raise BenchError(f"no resistor at {start} in {subckt}")
+    return found
+
+
 def run(main):
     """Run a bench's main and exit non-zero on any failed step."""
     try:

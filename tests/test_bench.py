@@ -164,3 +164,35 @@ def test_whole_netlist_fails_on_wrong_schematic(tmp_path):
     netlist.write_text("* empty\n")
     with pytest.raises(BenchError, match="does not define"):
         bench.whole_netlist(netlist, tmp_path, cells=["leaf_b"], spice_dir=tmp_path)
+
+
+# =============================================================================
+# Resistor chain by connectivity
+# =============================================================================
+
+CHAIN = """\
+.subckt core vdd vss vl a
+X1 vl n_7 vss sky130_fd_pr__res_xhigh_po_5p73 l=43.9
+X2 n_7 n_9 vss sky130_fd_pr__res_xhigh_po_5p73 l=159
+X3 n_9 vss vss sky130_fd_pr__res_xhigh_po_5p73 l=159
+X4 a n_12 vss sky130_fd_pr__res_xhigh_po_5p73 l=159
+X5 n_12 vss vss sky130_fd_pr__res_xhigh_po_5p73 l=159
+X6 vl vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends core
+"""
+
+
+def test_resistor_chain_follows_inner_nets_to_a_port():
+    assert bench.resistor_chain(CHAIN, "core", "vl") == ["X1", "X2", "X3"]
+    assert bench.resistor_chain(CHAIN, "core", "a") == ["X4", "X5"]
+
+
+def test_resistor_chain_takes_parallel_units():
+    text = CHAIN.replace("X3 n_9", "X7 n_9 vss vss sky130_fd_pr__res_xhigh_po_5p73 l=159\nX3 n_9")
+    assert sorted(bench.resistor_chain(text, "core", "vl")) == ["X1", "X2", "X3", "X7"]
+
+
+@pytest.mark.parametrize("subckt, start", [("core", "vdd"), ("core", "n_7"), ("other", "vl")])
+def test_resistor_chain_fails_without_chain(subckt, start):
+    with pytest.raises(BenchError):
+        bench.resistor_chain(CHAIN, subckt, start)
