@@ -133,8 +133,9 @@ xmc3 d      vcas m3s vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 * M4 carries I_NL plus E's divider current, about 1.1 uA in 72 fingers.
 * The width keeps V_SG low, so vn stays 0.36 V or more at ss, 1.62 V and
 * -40 C, inside A1's high-gain range, without raising gm in weak inversion.
-* A triode PMOS of about 120 kOhm in each source cuts the gm of M4 to M6
-* and eases the compensation of the injection loops. A poly resistor there
+* A triode PMOS in each source cuts the gm of M4 to M6 and eases the
+* compensation of the injection loops. L 3 (about 70 kOhm) leaves M4 enough
+* V_SD at ss, -40 C with low resistors, where M4 carries the most current. A poly resistor there
 * lets ngspice find a false point with the source node at minus kilovolts.
 xm4  m4s vn m4r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=72 mult=72
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -142,11 +143,11 @@ xm5  m5s vn m5r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=72 mult=72
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6  m6s vn m6r vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=72 mult=72
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4  m4r vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5
+xd4  m4r vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd5  m5r vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5
+xd5  m5r vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd6  m6r vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5
+xd6  m6r vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M7 sources F's divider current less I_NL, 0.3 to 0.7 uA, degenerated

@@ -49,8 +49,13 @@ xrdf_8 rdf_1  vss       vss sky130_fd_pr__res_xhigh_po_2p85 l=156
 * -----------------------------------------------------------------------------
 * Cascode bias
 * -----------------------------------------------------------------------------
-* Self-biased through RB (1.6 MOhm), so vcas exists before the core starts
-xmcb vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16
+* Self-biased through RB (1.6 MOhm), so vcas exists before the core starts.
+* The diode is two L 20 in series, so vcas sits about 0.15 V at ss, 1.62 V
+* and -40 C, and M4 to M6 keep their V_SD under the drop of their
+* degeneration with low resistors.
+xmcb_1 vcas   vcas mcb_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcb_2 mcb_1  vcas vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb_1 vcas rb_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=400
 xrb_2 rb_1 vss  vss sky130_fd_pr__res_xhigh_po_1p41 l=400
@@ -61,10 +66,11 @@ xrb_2 rb_1 vss  vss sky130_fd_pr__res_xhigh_po_1p41 l=400
 * Core loop dominant pole at vg, referred to vdd to keep supply ripple off V_SG
 xcc0 vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Injection loops, referred to vdd for the same reason. E and F are joined
-* by R5, so A1 and A2 both move their common mode. 29 pF each keeps both
-* loops well below the amplifier's second pole near 400 kHz.
-xcc1 vn vdd sky130_fd_pr__cap_mim_m3_1 w=120 l=120
-xcc2 vf vdd sky130_fd_pr__cap_mim_m3_1 w=120 l=120
+* by R5, so A1 and A2 both move their common mode. 58 pF each keeps both
+* loops well below the amplifier's second pole near 400 kHz at -40 C and
+* 1.98 V, where the injection mirror has its most gain.
+xcc1 vn vdd sky130_fd_pr__cap_mim_m3_1 w=170 l=170
+xcc2 vf vdd sky130_fd_pr__cap_mim_m3_1 w=170 l=170
 
 * estimated wire loads of the taps and of the nets between blocks; the
 * drawn core's own wiring comes from its extraction
