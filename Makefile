@@ -5,14 +5,23 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lazref.toml
+CORE    := signoff/lazref_core.toml
 
-.PHONY: all typical test signoff pending clean
+.PHONY: all typical layout plot test signoff pending clean
 
 all: test
 
 # whole circuit at the typical corner, printing V_REF and the supply current
 typical:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# drawn core and its divider wiring report
+layout:
+	$(PYTHON) layout/lazref_core.py build/gds/lazref_core.gds
+
+# picture of the drawn core for the documents
+plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/lazref_core.gds doc/lazref_core_layout.png
 
 # measurement and trim tests, then the whole sign-off run
 test:
