@@ -130,6 +130,14 @@ def poly_contact(drawing, x, y, net):
     contact_stack(drawing, x, y, net)
 
 
+def well_tap(drawing, x1, y1, x2, y2):
+    """n-well tap strip with its li, at vdd."""
+    drawing.box(TAP, x1, y1, x2, y2)
+    drawing.box(NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    drawing.box(LI, x1, y1 + 0.05, x2, y2 - 0.05, "vdd")
+    drawing.cuts(LICON, x1 + 0.1, y1 + 0.05, x2 - 0.1, y2 - 0.05, 0.17, 0.25)
+
+
 # =============================================================================
 # Mirror rows
 # =============================================================================
@@ -210,14 +218,15 @@ def mirror_row(devices, upper_w, upper_l, upper_indexes, gate_net, upper_gate_ne
             contact_stack(drawing, x, upper_top - 0.165, "vdd")
             contact_stack(drawing, x, upper_bottom + 0.165, w_net, to_met1=False)
 
-    # n-well tap and vdd rail, which leaves on a wide stub at the right end
-    drawing.box(TAP, start - 1.0, 0.65, right, 1.2)
-    drawing.box(NSDM, start - 1.125, 0.525, right + 0.125, 1.325)
-    drawing.box(LI, start - 1.0, 0.75, right, 1.1, "vdd")
-    drawing.cuts(LICON, start - 0.9, 0.75, right - 0.1, 1.1, 0.17, 0.25)
+    # vdd rail over the n-well tap, which leaves on a wide stub at the right end
     drawing.cuts(MCON, start - 0.9, 0.75, right - 0.1, 1.1, 0.17, 0.25, "vdd")
     drawing.box(MET1, start - 1.0, -0.3, right, 1.6, "vdd")
     pins.append(Pin(right - 0.75, -0.3, 1.5, "vdd", "above"))
+
+    # second n-well tap under the fingers, for the latch-up distance
+    tap_top = main_bottom - 0.5
+    well_tap(drawing, start - 1.0, tap_top - 0.4, right, tap_top)
+    drawing.box(LI, right - 1.4, tap_top - 0.35, right - 0.1, 1.1, "vdd")
 
     drawing.box(PSDM, start - 0.2, main_bottom - 0.3, right, 0.4)
     return drawing, pins, right
@@ -434,7 +443,7 @@ def route(drawing, pins, bottom_y, widths, default_width):
         low, high = span.get(pin.net, (pin.x, pin.x))
         span[pin.net] = (min(low, pin.x - pin.width / 2), max(high, pin.x + pin.width / 2))
     for net, (low, high) in span.items():
-        span[net] = (low, max(high, low + 3.0))
+        span[net] = (low - 0.3, max(high + 0.3, low + 3.0))
 
     above_of = {net: set() for net in nets}
     for upper in pins:
@@ -630,6 +639,7 @@ def build(kit_gds):
         pin.x += x
     mirror_pins += pins
     mirror_right = x + width
+    well_tap(mirror, 1.6, 0.65, mirror_right, 1.2)
 
     # ---- channel -----------------------------------------------------------
     pins = row.pins + pnp_pins + mirror_pins
