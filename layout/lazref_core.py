@@ -537,11 +537,12 @@ PORTS = ["vdd", "vss", "vg", "vcas", "vn", "vf", "a", "r0_top", "r0_bottom", "c"
 WIDE_NETS = {"vdd", "vss", "a", "r0_top", "r0_bottom", "c", "d", "e", "f", "vl"}
 
 
-def divider_nets(prefix, top, tap, bottom):
-    """Node names from the top of a divider down to vss."""
+def divider_nets(prefix, top, tap, bottom, below=DIVIDER_TAP):
+    """Node names from the top of a divider down to vss, the tap with
+    below units under it."""
     nodes = [top]
     for index in range(1, DIVIDER_UNITS):
-        nodes.append(tap if index == DIVIDER_UNITS - DIVIDER_TAP else f"{prefix}_n{index}")
+        nodes.append(tap if index == DIVIDER_UNITS - below else f"{prefix}_n{index}")
     return nodes + [bottom]
 
 
