@@ -718,7 +718,7 @@ def wiring(divider, nets, track_y, vias, axis, feeds):
             below = [segment["upstream"] for segment in units[index]]
             return track_ohm(nets[name][index], centroid(above), centroid(below), track_y)
 
-        tap = DIVIDER_UNITS - DIVIDER_TAP
+        tap = [index for index, net in enumerate(nets[name]) if net.endswith("_tap")][0]
         first = [segment["upstream"] for segment in units[0]]
         last = [segment["downstream"] for segment in units[-1]]
         sections[name] = {

@@ -10,11 +10,11 @@ import klayout.lay as lay
 
 # layer, fill colour, dither pattern
 LAYERS = [
-    ((64, 20), 0x8fbc8f, 1),     # nwell
+    ((64, 20), 0x8fbc8f, 2),     # nwell
     ((65, 20), 0x2e8b57, 0),     # diff
     ((65, 44), 0x6b8e23, 0),     # tap
     ((79, 20), 0xe0c0ff, 1),     # urpm
-    ((66, 20), 0xd03030, 0),     # poly
+    ((66, 20), 0xe05050, 5),     # poly
     ((67, 20), 0x9370db, 0),     # li
     ((68, 20), 0x4682b4, 0),     # met1
     ((69, 20), 0xdaa520, 0),     # met2
