@@ -23,8 +23,8 @@ layout:
 plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/lazref_core.gds doc/lazref_core_layout.png
 
-# measurement and trim tests, then the whole sign-off run
-test:
+# measurement, trim and layout wiring tests, then the whole sign-off run
+test: layout
 	$(PYTHON) -m pytest -q tests -p no:cacheprovider
 	$(SIGNOFF) run $(CONFIG)
 

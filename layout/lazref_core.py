@@ -571,9 +571,17 @@ def build(kit_gds):
     row.single(UNIT_LENGTH, "vss", "vss")
     row.single(LOAD_SHORT, "vl", "rl_n0")
     row.chain(LOAD_BARS, UNIT_LENGTH, "rl_n0", "vss", "rl")
-    row.chain(NLC_BARS, UNIT_LENGTH, "c", "a", "r3")
-    row.chain(NLC_BARS, UNIT_LENGTH, "e", "f", "r5")
-    row.chain(NLC_BARS, UNIT_LENGTH, "d", "r0_top", "r4")
+
+    # R3, R4 and R5 bar by bar, mirrored about their common centre
+    ends = {"r3": ("c", "a"), "r4": ("d", "r0_top"), "r5": ("e", "f")}
+    nodes = {name: [first] + [f"{name}_n{index}" for index in range(1, NLC_BARS)] + [last]
+             for name, (first, last) in ends.items()}
+    placed = {name: 0 for name in ends}
+    for step in range(NLC_BARS):
+        for name in (list(ends) if step % 2 == 0 else list(ends)[::-1]):
+            index = placed[name]
+            row.single(UNIT_LENGTH, nodes[name][index], nodes[name][index + 1])
+            placed[name] += 1
     row.single(R0_LENGTH, "r0_top", "r0_bottom")
 
     # R1 runs from the right, R2 is its mirror image about the group's axis
