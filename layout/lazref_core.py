@@ -2,7 +2,6 @@
 # lazref_core.py      Lazref core layout, written with klayout.db
 # =============================================================================
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -45,7 +44,7 @@ R0_LENGTH       = 133.6        # R0, one shortened bar
 NWELL, DIFF, TAP, NSDM, PSDM, NPC = (64, 20), (65, 20), (65, 44), (93, 44), (94, 20), (95, 20)
 URPM, POLYRES, POLY, LICON = (79, 20), (66, 13), (66, 20), (66, 44)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
-MET1_PIN, MET1_TEXT, MET2_PIN, MET2_TEXT = (68, 16), (68, 5), (69, 16), (69, 5)
+MET2_PIN, MET2_TEXT = (69, 16), (69, 5)
 
 SHEET = {LI: 12.8, MET1: 0.125, MET2: 0.125}
 CUT_OHM = {MCON: 9.3, VIA1: 4.5}
@@ -110,9 +109,9 @@ class Drawing:
 class Pin:
     """A met1 stub end that the channel joins to its net's track."""
 
-    def __init__(self, x, y, width, net, side, owner=None):
+    def __init__(self, x, y, width, net, side):
         self.x, self.y, self.width, self.net, self.side = x, y, width, net, side
-        self.owner = owner
+        self.mcons = 1
 
 
 def contact_stack(drawing, x, y, net, to_met1=True):
@@ -321,7 +320,7 @@ class ResistorRow:
         jumper = (SHEET[MET1] * (RES_W + BAR_GAP) / 0.6
                   + sum(CUT_OHM[MCON] / count for count in counts))
         pins = [self.top_pin(left, net) for left, net in zip(lefts, (left_net, right_net))]
-        segment = {"label": label, "pins": pins, "jumper": jumper, "x": lefts[0] + RES_W + BAR_GAP / 2}
+        segment = {"pins": pins, "jumper": jumper}
         self.segments.append(segment)
         return segment
 
@@ -336,9 +335,8 @@ class ResistorRow:
 
     def chain(self, bars, length, first_net, last_net, label):
         """Bars in series from first_net to last_net, in U pairs."""
-        nodes = [first_net] + [f"{label}_n{index}" for index in range(1, (bars + 1) // 2)] + [last_net]
-        if bars % 2:
-            nodes.insert(-1, f"{label}_n{bars // 2 + 1}")
+        pieces = bars // 2 + bars % 2
+        nodes = [first_net] + [f"{label}_n{index}" for index in range(1, pieces)] + [last_net]
         for index in range(bars // 2):
             self.u_shape(length, nodes[index], nodes[index + 1], f"{label}_j{index}")
         if bars % 2:
@@ -701,7 +699,7 @@ def stub_ohm(pin, track_y, vias):
     y1, y2 = track_y[pin.net]
     length = abs((y1 if pin.side == "above" else y2) - pin.y)
     return (SHEET[MET1] * length / pin.width + CUT_OHM[VIA1] / vias[id(pin)]
-            + CUT_OHM[MCON] / getattr(pin, "mcons", 1))
+            + CUT_OHM[MCON] / pin.mcons)
 
 
 def track_ohm(net, from_x, to_x, track_y):
