@@ -406,9 +406,10 @@ def pnp_array(drawing, layout, top, pnp_index, x0, y_top):
         drawing.box(LI, x0, gap_y, x0 + width, gap_y + PNP_GAP + 0.4, "vss")
     drawing.box(LI, x0, y_top - 0.4, x0 + width, y_top + 0.4, "vss")
     tie = x0 + 3 * pitch + 0.3
-    drawing.cuts(MCON, tie + 0.1, y_top - 0.3, tie + 6.0, y_top + 0.3, 0.17, 0.19, "vss")
-    drawing.box(MET1, tie, y_top - 0.36, tie + 6.1, y_top + 0.36, "vss")
-    pins.append(Pin(tie + 3.05, y_top, 6.0, "vss", "below"))
+    for left, net in ((tie, "vss"), (tie + 3.2, "vss_star")):
+        drawing.cuts(MCON, left + 0.1, y_top - 0.3, left + 2.8, y_top + 0.3, 0.17, 0.19, net)
+        drawing.box(MET1, left, y_top - 0.36, left + 2.9, y_top + 0.36, net)
+        pins.append(Pin(left + 1.45, y_top, 2.8, net, "below"))
 
     # Q0 ring on met1
     ring = [(1, 1), (1, 2), (1, 3), (2, 3), (3, 3), (3, 2), (3, 1), (2, 1)]
@@ -506,12 +507,16 @@ def draw_stubs(drawing, pins, track_y):
 # Checks
 # =============================================================================
 
+ALIASES = {"vss_return": "vss", "vss_star": "vss"}
+
+
 def check_shorts(drawing):
     """Metal boxes of different nets must keep their spacing."""
     space = {LI: 0.17, MET1: 0.14, MET2: 0.14}
     for layer, gap in space.items():
         regions = {}
         for box_layer, (x1, y1, x2, y2), net in drawing.boxes:
+            net = ALIASES.get(net, net)
             if box_layer == layer and net is not None:
                 regions.setdefault(net, db.Region()).insert(
                     db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
@@ -532,7 +537,7 @@ def check_shorts(drawing):
 
 PORTS = ["vdd", "vss", "vg", "vcas", "vn", "vf", "a", "r0_top", "r0_bottom", "c", "d",
          "e", "f", "a_tap", "b_tap", "vl"]
-WIDE_NETS = {"vdd", "vss", "a", "r0_top", "r0_bottom", "c", "d", "e", "f", "vl"}
+WIDE_NETS = {"vdd", "vss", "vss_star", "a", "r0_top", "r0_bottom", "c", "d", "e", "f", "vl"}
 
 
 def divider_nets(prefix, top, tap, bottom, below=DIVIDER_TAP):
@@ -587,8 +592,8 @@ def build(kit_gds):
     if SEGMENT_BARS != 2:
         sys.exit("the divider segments are drawn as U pairs of bars")
     r1_slots = sorted(divider_slots(count), reverse=True)
-    nets = {"R1": divider_nets("r1", "a", "a_tap", "vss"),
-            "R2": divider_nets("r2", "r0_top", "b_tap", "vss")}
+    nets = {"R1": divider_nets("r1", "a", "a_tap", "vss_return"),
+            "R2": divider_nets("r2", "r0_top", "b_tap", "vss_return")}
     group_left = row.x
     owner = {}
     for slot_r1, unit_parallel in zip(r1_slots, range(count // 2)):
@@ -605,6 +610,13 @@ def build(kit_gds):
         segment["downstream"] = segment["pins"][0] if name == "R1" else segment["pins"][1]
         divider[name][unit].append(segment)
     axis = (group_left + row.x - BAR_GAP) / 2
+
+    # The divider returns meet on the axis and reach the PNP array's
+    # collectors on a track of their own, so that the currents of R_L and the
+    # PNPs on the vss track do not shift one divider's foot against the other.
+    row.drawing.box(MET1, axis - 1.6, 0.3, axis + 1.6, 0.9, "vss_return")
+    row.pins.append(Pin(axis - 1.2, 0.6, 0.8, "vss_return", "below"))
+    row.pins.append(Pin(axis + 1.2, 0.6, 0.8, "vss_star", "below"))
     r0_pin = [pin for pin in row.pins if pin.net == "r0_top" and pin.width == 1.6][0]
 
     row.single(UNIT_LENGTH, "vss", "vss")
