@@ -238,11 +238,9 @@ def cascode_row(names, drains, sources):
     gate = (top - 0.5 - CASCODE_L, top - 0.5)
     bottom = gate[0] - 0.5
     x = 1.2
-    lefts = []
     for name in names:
         width = CASCODE_W[name]
         left = x
-        lefts.append(left)
         drawing.box(DIFF, left, bottom, left + width, top)
         for y, net in ((top - 0.25, sources[name]), (bottom + 0.25, drains[name])):
             drawing.cuts(LICON, left + 0.1, y - 0.085, left + width - 0.1, y + 0.085, 0.17, 0.17)
@@ -271,7 +269,7 @@ def cascode_row(names, drains, sources):
 # either jumped to its neighbour (a U of two bars) or, for a single bar,
 # brought up on a met1 strip over the right half of its own body.
 
-def bar(drawing, x, length, top_net, bottom_net, top_half=None):
+def bar(drawing, x, length, top_net, bottom_net):
     """One bar with left edge x; returns the y of its bottom head's centre."""
     body_bottom = -HEAD - length
     drawing.box(POLY, x, body_bottom - HEAD, x + RES_W, 0.0)
@@ -401,7 +399,7 @@ def pnp_array(drawing, layout, top, pnp_index, x0, y_top):
     width = size * pitch - PNP_GAP
     for index in range(size - 1):
         gap = x0 + (index + 1) * pitch - PNP_GAP - 0.2
-        drawing.box(LI, gap, y_top - width - 0.0, gap + PNP_GAP + 0.4, y_top - 0.0, "vss")
+        drawing.box(LI, gap, y_top - width, gap + PNP_GAP + 0.4, y_top, "vss")
         gap_y = y_top - (index + 1) * pitch - 0.2
         drawing.box(LI, x0, gap_y, x0 + width, gap_y + PNP_GAP + 0.4, "vss")
     drawing.box(LI, x0, y_top - 0.4, x0 + width, y_top + 0.4, "vss")
@@ -418,7 +416,8 @@ def pnp_array(drawing, layout, top, pnp_index, x0, y_top):
         drawing.box(MET1, min(xa, xb) - 0.8, min(ya, yb) - 0.8, max(xa, xb) + 0.8, max(ya, yb) + 0.8, "r0_bottom")
 
     # escapes: via1 on the emitter, met2 up to the array top, via1 to a met1 stub
-    for (row, column), net in (((2, 2), "a"), ((2, 0), "c"), ((2, 4), "d"), ((1, 1), "r0_bottom")):
+    for kind, net in PNP_NETS.items():
+        row, column = next((row, line.index(kind)) for row, line in enumerate(PNP_PLAN) if kind in line)
         x, y = centre[row, column]
         drawing.cuts(VIA1, x - 0.8, y - 0.8, x + 0.8, y + 0.8, 0.15, 0.17, net)
         drawing.box(MET2, x - 0.9, y - 0.9, x + 0.9, y_top + 1.2, net)
