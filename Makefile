@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lazref.toml
+CORE    := signoff/lazref_core.toml
 
-.PHONY: all typical test signoff pending clean
+.PHONY: all typical layout plot test signoff pending clean
 
 all: test
 
@@ -14,8 +15,16 @@ all: test
 typical:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# measurement and trim tests, then the whole sign-off run
-test:
+# drawn core and its divider wiring report
+layout:
+	$(PYTHON) layout/lazref_core.py build/gds/lazref_core.gds
+
+# picture of the drawn core for the documents
+plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/lazref_core.gds doc/lazref_core_layout.png
+
+# measurement, trim and layout wiring tests, then the whole sign-off run
+test: layout
 	$(PYTHON) -m pytest -q tests -p no:cacheprovider
 	$(SIGNOFF) run $(CONFIG)
 
