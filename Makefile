@@ -6,8 +6,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lazref.toml
 CORE    := signoff/lazref_core.toml
+CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
+EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all typical layout plot test signoff pending clean
+.PHONY: all typical layout extract plot test signoff crossings pending clean
 
 all: test
 
@@ -19,17 +21,33 @@ typical:
 layout:
 	$(PYTHON) layout/lazref_core.py build/gds/lazref_core.gds
 
+# Magic's extraction of the core, then its parallel fingers merged into the
+# netlist that every configuration simulates
+extract: layout
+	$(SIGNOFF) extract $(CORE) lazref_core -D extracted=
+	$(PYTHON) layout/merge_fingers.py $(EXTRACTED).spice $(EXTRACTED).merged.spice
+
 # picture of the drawn core for the documents
 plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/lazref_core.gds doc/lazref_core_layout.png
 
-# measurement, trim and layout wiring tests, then the whole sign-off run
-test: layout
+# measurement, trim and layout wiring tests, then every configuration whole
+test: extract
 	$(PYTHON) -m pytest -q tests -p no:cacheprovider
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: extract
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# short benches at the crossings of process, supply, temperature and
+# passives, outside CI
+crossings: extract
+	$(SIGNOFF) sim sweeps/crossings.toml function stability startup \
+		--out build/signoff/crossings
 
 pending:
 	@cat signoff/pending

@@ -15,13 +15,14 @@ import klayout.db as db
 # spice/lazref_core.spice must agree, or LVS fails.
 
 CORE_FINGERS      = {"m0": 75, "m1": 75, "m2": 75, "m3": 75, "m8": 71}
-INJECTION_FINGERS = {"m4": 36, "m5": 36, "m6": 36}
+INJECTION_FINGERS = {"m4": 72, "m5": 72, "m6": 72}
 M7_FINGERS        = 24
 DUMMY_FINGERS     = 2          # at each end of every mirror row
 
 FINGER_W,       FINGER_L       = 1.0, 8.0
 SWITCH_W,       SWITCH_L       = 0.5, 1.0
-DEGENERATION_W, DEGENERATION_L = 1.0, 5.0
+DEGENERATION_W = 1.0
+DEGENERATION_L = {"injection": 3.0, "m7": 5.0}
 CASCODE_W = {"mc0": 10.0, "mc1": 10.0, "mc2": 10.0, "mc3": 10.0, "mc8": 10.0,
              "mc4": 4.0, "mc5": 4.0, "mc6": 4.0, "mc7": 4.0}
 CASCODE_L = 1.0
@@ -635,8 +636,8 @@ def build(kit_gds):
     m7 = ["m7"] * M7_FINGERS
     rows = [
         (core, SWITCH_W, SWITCH_L, set(range(len(core))), "vg"),
-        (injection, DEGENERATION_W, DEGENERATION_L, middle_indexes(injection), "vn"),
-        (m7, DEGENERATION_W, DEGENERATION_L, middle_indexes(m7), "vf"),
+        (injection, DEGENERATION_W, DEGENERATION_L["injection"], middle_indexes(injection), "vn"),
+        (m7, DEGENERATION_W, DEGENERATION_L["m7"], middle_indexes(m7), "vf"),
     ]
     for devices, upper_w, upper_l, uppers, gate in rows:
         names = set(devices)
