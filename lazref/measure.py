@@ -270,7 +270,7 @@ def read_raw_final(path):
 
 
 # =============================================================================
-# Temperature coefficient and settling
+# Temperature coefficient, settling and overshoot
 # =============================================================================
 
 def box_tc_ppm(temps, values):
@@ -336,6 +336,27 @@ def settling_time(t, v, final, tolerance, t_start=0.0):
     fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
     entry = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
     return float(entry - t_start)
+
+
+def overshoot(t, v, final):
+    """Highest sample of v above final, in percent of final, with its time.
+
+    Returns (overshoot_pct, peak, t_peak), where overshoot_pct is
+    100 (peak - final) / final, or zero for a waveform that never rises above
+    final. final must come from the bench (for example a separate operating
+    point), never from the record itself, and must be positive.
+    """
+    time = _real_array("t", t, minimum=2)
+    value = _real_array("v", v, minimum=2)
+    _same_length(("t", time), ("v", value))
+    _increasing("t", time)
+    final = _real_scalar("final", final)
+    if final <= 0:
+        raise ValueError(f"final: must be positive, got {final}")
+
+    index = int(np.argmax(value))
+    peak = float(value[index])
+    return max(0.0, 100.0 * (peak - final) / final), peak, float(time[index])
 
 
 def window_mean(t, y, t_from):

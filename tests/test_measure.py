@@ -17,6 +17,7 @@ from lazref.measure import (
     box_tc_ppm,
     integrated_noise,
     loop_phase_lf,
+    overshoot,
     phase_margin,
     psrr_db,
     read_wrdata,
@@ -187,6 +188,79 @@ def test_settling_uses_given_final_value():
 def test_settling_bad_input_raises(t, v):
     with pytest.raises(ValueError):
         settling_time(t, v, 0.6, 0.01)
+
+
+# =============================================================================
+# Overshoot
+# =============================================================================
+
+def second_order(zeta, final=0.6, points=40001):
+    # unit-frequency step response, peak 1 + exp(-zeta pi / sqrt(1 - zeta^2))
+    t = np.linspace(0.0, 30.0, points)
+    damped = math.sqrt(1.0 - zeta ** 2)
+    shape = np.exp(-zeta * t) * (np.cos(damped * t) + zeta / damped * np.sin(damped * t))
+    return t, final * (1.0 - shape)
+
+
+def test_overshoot_second_order_known_answer():
+    zeta = 0.5
+    t, v = second_order(zeta)
+    expected = 100.0 * math.exp(-zeta * math.pi / math.sqrt(1.0 - zeta ** 2))
+
+    percent, peak, t_peak = overshoot(t, v, 0.6)
+
+    assert percent == pytest.approx(expected, rel=1e-4)
+    assert peak == pytest.approx(0.6 * (1.0 + expected / 100.0), rel=1e-6)
+    assert t_peak == pytest.approx(math.pi / math.sqrt(1.0 - zeta ** 2), abs=2e-3)
+
+
+def test_overshoot_is_relative_to_given_final():
+    t = np.arange(6.0)
+    v = [0.0, 0.9, 1.2, 1.05, 1.0, 1.0]
+
+    assert overshoot(t, v, 1.0)[0] == pytest.approx(20.0, rel=1e-12)
+    assert overshoot(t, v, 0.6)[0] == pytest.approx(100.0, rel=1e-12)
+    assert overshoot(t, np.array(v) * 2.0, 1.0)[0] == pytest.approx(140.0, rel=1e-12)
+
+
+def test_overshoot_finds_the_higher_of_two_peaks_in_either_order():
+    t = np.arange(7.0)
+
+    assert overshoot(t, [0.0, 1.3, 1.0, 1.1, 1.0, 1.0, 1.0], 1.0)[1:] == (1.3, 1.0)
+    assert overshoot(t, [0.0, 1.1, 1.0, 1.3, 1.0, 1.0, 1.0], 1.0)[1:] == (1.3, 3.0)
+
+
+def test_overshoot_of_monotonic_rise_is_zero():
+    t, v = exponential(final=0.6, start=0.0)
+
+    percent, peak, _ = overshoot(t, v, 0.6)
+
+    assert percent == 0.0
+    assert 0.5999 < peak <= 0.6
+
+
+def test_overshoot_below_final_is_zero_not_negative():
+    t = np.arange(5.0)
+
+    assert overshoot(t, [0.0, 0.5, 0.9, 0.95, 0.95], 1.0) == (0.0, 0.95, 3.0)
+
+
+@pytest.mark.parametrize("t, v, final", [
+    ([], [], 0.6),
+    ([0.0], [0.6], 0.6),
+    ([0.0, 1.0, 2.0], [0.0, 0.6], 0.6),
+    ([0.0, 2.0, 1.0], [0.0, 0.7, 0.6], 0.6),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 0.6], 0.6),
+    ([0.0, 1.0, 2.0], ["0", "0.7", "0.6"], 0.6),
+    ([0.0, 1.0, 2.0], [0.0, 0.7 + 0.1j, 0.6], 0.6),
+    ([0.0, 1.0, 2.0], [0.0, 0.7, 0.6], 0.0),
+    ([0.0, 1.0, 2.0], [0.0, 0.7, 0.6], -0.6),
+    ([0.0, 1.0, 2.0], [0.0, 0.7, 0.6], float("nan")),
+    ([0.0, 1.0, 2.0], [0.0, 0.7, 0.6], None),
+])
+def test_overshoot_bad_input_raises(t, v, final):
+    with pytest.raises(ValueError):
+        overshoot(t, v, final)
 
 
 # =============================================================================
