@@ -11,8 +11,8 @@ xa0 vdd vss b_tap a_tap vg vg lazref_ota
 xa1 vdd vss e_tap c_tap vn vg lazref_ota
 xa2 vdd vss f_tap a_tap vf vg lazref_ota
 
-xstart vdd vss vg r0_top r0_bottom byp lazref_startup
+xstart vdd vss vg r0_top r0_bottom byp hold lazref_startup
 
-xtrim vdd vss vg vcas vl byp trim0 trim1 trim2 trim3 trim4 vref lazref_trim
+xtrim vdd vss vg vcas vl byp hold trim0 trim1 trim2 trim3 trim4 vref lazref_trim
 
 .ends lazref

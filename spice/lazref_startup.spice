@@ -6,7 +6,7 @@
 * and Q1 carry almost nothing and the drop is near zero. The comparator trips
 * at about V_T, so vg is released only once Q1 conducts about half its current.
 
-.subckt lazref_startup vdd vss vg r0_top r0_bottom byp
+.subckt lazref_startup vdd vss vg r0_top r0_bottom byp hold
 
 * -----------------------------------------------------------------------------
 * Release comparator
@@ -53,13 +53,45 @@ xsu2 su1  en   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
+* Output hold timer
+* -----------------------------------------------------------------------------
+* hold pulls vl, and vref through the closed bypass, to vss from power-up
+* until an RC delay after release. The output leg shares vg, so its surplus
+* while vg is pulled down goes to vss instead of into C_F, and C_F then
+* charges through R_L alone. R and C are the poly and MIM of R_F and C_F, so
+* the delay follows R_L C_F over the resistor and capacitor corners.
+xhr  hld  en   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Six units of R_F (12 MOhm) and 6.2 pF. hold falls 26 us (ff, -40 C) to
+* 48 us (ss, 125 C) after release, once the core's own overshoot is over and
+* early enough for the settling budget. The resistor draws 150 nA only while
+* en is high.
+xhr_1 vdd   hr_5  vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xhr_2 hr_5  hr_4  vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xhr_3 hr_4  hr_3  vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xhr_4 hr_3  hr_2  vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xhr_5 hr_2  hr_1  vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xhr_6 hr_1  hld   vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xhc_1 hld  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xhc_2 hld  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xhc_3 hld  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* Equal W/L trips near 0.4 vdd at every corner, since Vtn and Vtp move
+* together
+xhn  hold hld  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp  hold hld  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
 * Bypass timer
 * -----------------------------------------------------------------------------
-* While en is high the timer node is held low and the bypass is closed. After
-* release about 7 nA, a fifth of a core finger, charges 1.8 pF, so R_F stays
-* bypassed for 100 us or more, well after V_REF has settled. The timer draws
-* nothing once charged.
-xtr  tmr  en   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+* While hold is high the timer node is held low and the bypass is closed.
+* After hold falls about 7 nA, a fifth of a core finger, charges 1.8 pF, so
+* R_F stays bypassed for 160 us or more, over ten R_L C_F after C_F starts to
+* charge. The timer draws nothing once charged.
+xtr  tmr  hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtc1 tc1  vg   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,5 +108,7 @@ xbp  byp  tmr  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 cw_en  en   vss 5f
 cw_det det  vss 5f
 cw_byp byp  vss 10f
+cw_hld hld  vss 5f
+cw_hold hold vss 10f
 
 .ends lazref_startup

@@ -5,7 +5,7 @@
 * core's current density, so bits 2 to 4 are 1, 2 and 4 fingers. Bit 1 is one
 * finger of L 16 and bit 0 two such fingers in series.
 
-.subckt lazref_trim vdd vss vg vcas vl byp trim0 trim1 trim2 trim3 trim4 vref
+.subckt lazref_trim vdd vss vg vcas vl byp hold trim0 trim1 trim2 trim3 trim4 vref
 
 * -----------------------------------------------------------------------------
 * Bit drivers
@@ -106,6 +106,12 @@ xcf_4 vref vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 * NMOS bypass: at 0.6 V it keeps 0.4 V of drive at ss, 1.62 V
 xbyp vl byp vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vl pull-down while hold is asserted. W 1 L 1 sinks the output leg's start-up
+* surplus with vl under 0.1 V. Any current on vl adds to R_L's, and the off
+* device leaks under 50 pA at ff and 125 C (V_REF moves 10 uV).
+xhold vl hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 cw_rf vref vss 30f
