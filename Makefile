@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lazref.toml
 
-.PHONY: all typical test signoff pending clean
+.PHONY: all typical test signoff pending startup-mismatch clean
 
 all: test
 
@@ -24,6 +24,14 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# start-up at -40 C on 20 mismatch samples, A0 offset in both signs; the sim
+# may fail, and the record below still lists every sample and failure
+startup-mismatch:
+	-$(SIGNOFF) sim sweeps/startup_mismatch.toml startup_a0_off startup_a0_on \
+		--corner tt -j 2 --out build/startup_mismatch/signoff
+	$(PYTHON) -m lazref.sweep build/startup_mismatch/signoff/spec/values.csv \
+		sweeps/startup_mismatch.toml build/startup_mismatch
 
 clean:
 	rm -rf build
