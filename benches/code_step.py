@@ -19,6 +19,11 @@ CHANGE_US = 500.0
 STOP_US   = 20500.0
 TOLERANCE = 0.001
 
+# A long step across the bypass opening moves V_REF by up to 1 mV (trapezoidal
+# error at the switch edge, 20 us steps), which is more than the band. 1 us
+# keeps it under 0.05 mV.
+MAX_STEP_US = 1.0
+
 
 def main():
     corner = bench.corner_from_environment()
@@ -26,7 +31,7 @@ def main():
     final, _ = bench.operating_point(corner, CODE_TO, corner.temp, "final")
     trim = bench.trim_sources(CODE_FROM, CODE_TO, CHANGE_US, bench.RAMP_US)
     data, _ = bench.transient(corner, CODE_FROM, corner.temp, STOP_US, "step",
-                              ["v(xdut.byp)"], trim=trim, max_step_us=20.0)
+                              ["v(xdut.byp)"], trim=trim, max_step_us=MAX_STEP_US)
 
     time = data["time"]
     bypass = float(np.interp(CHANGE_US * 1e-6, time, data["v(xdut.byp)"]))
