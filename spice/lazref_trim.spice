@@ -108,8 +108,8 @@ xbyp vl byp vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vl pull-down while hold is asserted. W 1 L 1 sinks the output leg's start-up
-* surplus with vl under 0.1 V. Any current on vl adds to R_L's, and the off
-* device leaks under 50 pA at ff and 125 C (V_REF moves 10 uV).
+* surplus with vl under 0.1 V. Any current on vl adds to R_L's. Off, L 1
+* keeps its leakage at ff and 125 C near 20 pA (V_REF moves 5 uV).
 xhold vl hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
