@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all typical layout extract plot test signoff crossings pending clean
+.PHONY: all typical layout extract plot test signoff crossings startup-mismatch pending clean
 
 all: test
 
@@ -51,6 +51,14 @@ crossings: extract
 
 pending:
 	@cat signoff/pending
+
+# start-up at -40 C on 20 mismatch samples, A0 offset in both signs; the sim
+# may fail, and the record below still lists every sample and failure
+startup-mismatch: extract
+	-$(SIGNOFF) sim sweeps/startup_mismatch.toml startup_a0_off startup_a0_on \
+		--corner tt -j 2 --out build/startup_mismatch/signoff
+	$(PYTHON) -m lazref.sweep build/startup_mismatch/signoff/spec/values.csv \
+		sweeps/startup_mismatch.toml build/startup_mismatch
 
 clean:
 	rm -rf build
