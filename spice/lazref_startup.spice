@@ -106,6 +106,7 @@ xbp  byp  tmr  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 
 * estimated wire loads
 cw_en  en   vss 5f
+cw_su1 su1  vss 2f
 cw_det det  vss 5f
 cw_byp byp  vss 10f
 cw_hld hld  vss 5f
