@@ -3,6 +3,8 @@
 # tc.py            Trimmed V_REF over temperature, box method
 # =============================================================================
 
+import dataclasses
+import os
 import sys
 from pathlib import Path
 
@@ -10,30 +12,59 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lazref import bench, measure
+from lazref import bench, measure, mismatch, trim
 from lazref.bench import BenchError, emit
 
-TEMP_LOW  = -40.0
-TEMP_HIGH = 125.0
-TEMP_STEP = 1.0
-TEMP_START = 25.0
+TEMP_LOW       = -40.0
+TEMP_HIGH      = 125.0
+TEMP_STEP_HOT  = 1.0
+TEMP_STEP_COLD = 5.0
+TEMP_START     = 25.0
+
+
+def mismatch_group(corner):
+    # Set by the mismatch shares target through signoff's --at
+    group = os.environ.get("SIGNOFF_MISMATCH_GROUP")
+    if not group:
+        return corner
+    name = mismatch.group_name(group)
+    print(f"# kit mismatch on for group {name} alone")
+    netlist = corner.workdir / f"design_{name}.spice"
+    netlist.write_text(mismatch.only_group(corner.netlist.read_text(), name))
+    return dataclasses.replace(corner, netlist=netlist)
+
+
+def trimmed_code(corner):
+    # The reading is printed before the trim logic judges it, so a sample
+    # that the logic refuses still leaves its reading in the log.
+    values, _ = bench.operating_point(corner, bench.CODE_MID, 27.0, "trim_reading")
+    reading_mv = values["vref"] * 1e3
+    emit("reading_mv", reading_mv, "{:.3f}")
+    result = trim.trim_code(reading_mv, corner.workdir / "trim")
+    print(f"# trim logic gives code {result.code} (valid {result.valid}, fail {result.fail})")
+    if result.fail or not result.valid:
+        raise BenchError(f"trim logic failed the reading {reading_mv:.3f} mV")
+    return result.code
 
 
 def main():
-    corner = bench.corner_from_environment()
-    code = bench.trimmed_code(corner)
+    corner = mismatch_group(bench.corner_from_environment())
+    code = trimmed_code(corner)
 
     # Two sweeps outwards from the settled state at 25 C. Steps of 1 C keep
-    # each point close to the last, because a wide Newton step can throw the
-    # kit's poly model into overflow.
+    # each hot point close to the last, because a wide Newton step can throw
+    # the kit's poly model into overflow. Below 25 C every point needs some
+    # 600 Newton iterations and gmin stepping however short the step, so the
+    # cold side takes 5 C steps. The curve is smooth there, and a 5 C grid
+    # moves its extremes by well under 1 uV.
     seeds, _ = bench.settled_state(corner, code, TEMP_START, "sweep")
     control = "\n".join([
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc temp {TEMP_START:g} {TEMP_HIGH:g} {TEMP_STEP:g}",
+        f"dc temp {TEMP_START:g} {TEMP_HIGH:g} {TEMP_STEP_HOT:g}",
         "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
         "wrdata sweep_hot.txt v(vref) core_drop",
-        f"dc temp {TEMP_START:g} {TEMP_LOW:g} {-TEMP_STEP:g}",
+        f"dc temp {TEMP_START:g} {TEMP_LOW:g} {-TEMP_STEP_COLD:g}",
         "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
         "wrdata sweep_cold.txt v(vref) core_drop",
     ])
@@ -45,7 +76,8 @@ def main():
     temps = np.concatenate((cold["temp-sweep"][::-1], hot["temp-sweep"][1:]))
     vref = np.concatenate((cold["v(vref)"][::-1], hot["v(vref)"][1:]))
     drops = np.concatenate((cold["core_drop"][::-1], hot["core_drop"][1:]))
-    expected = int(round((TEMP_HIGH - TEMP_LOW) / TEMP_STEP)) + 1
+    expected = (int(round((TEMP_HIGH - TEMP_START) / TEMP_STEP_HOT))
+                + int(round((TEMP_START - TEMP_LOW) / TEMP_STEP_COLD)) + 1)
     if len(temps) != expected or temps[0] != TEMP_LOW or temps[-1] != TEMP_HIGH:
         raise BenchError(f"sweep gave {len(temps)} points from {temps[0]:g} to "
                          f"{temps[-1]:g} C, expected {expected} from {TEMP_LOW:g} to "
@@ -53,12 +85,19 @@ def main():
     for temp, drop in zip(temps, drops):
         bench.check_core_running(drop, temp, f"sweep at {temp:g} C")
 
-    for temp, value in zip(temps[::5], vref[::5]):
+    for temp, value in zip(temps, vref):
+        if temp % 5 != 0:
+            continue
         print(f"# {temp:7.1f} C  {value * 1e3:9.4f} mV")
     emit("code", code, "{:d}")
     emit("vref_min_mv", vref.min() * 1e3)
     emit("vref_max_mv", vref.max() * 1e3)
     emit("tc_ppm", measure.box_tc_ppm(temps, vref), "{:.3f}")
+
+    # End-to-end slope with its sign, which adds up over mismatch sources
+    # where the box figure does not
+    emit("slope_ppm", (vref[-1] - vref[0]) / (vref.mean() * (temps[-1] - temps[0])) * 1e6,
+         "{:.3f}")
     return 0
 
 

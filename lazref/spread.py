@@ -1,0 +1,212 @@
+# =============================================================================
+# spread.py      Mismatch spread of the tc bench from a signoff run
+# =============================================================================
+
+import argparse
+import csv
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROW        = "tc_mismatch"
+BENCH      = "tc"
+REFUSED    = "trim logic failed the reading"
+FIGURES    = ("reading_mv", "tc_ppm", "slope_ppm")
+
+FIGURE_LINE  = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+SAMPLE_WHERE = re.compile(r"\bsample (\d+)$")
+SAMPLE_DIR   = re.compile(r"_sample_(\d+)$")
+
+
+class SpreadError(RuntimeError):
+    pass
+
+
+@dataclass
+class Sample:
+    index:      int
+    reading_mv: float = None
+    tc_ppm:     float = None
+    slope_ppm:  float = None
+    refused:    bool = False
+
+    @property
+    def failed(self):
+        return self.tc_ppm is None
+
+
+# =============================================================================
+# Reading the run folder
+# =============================================================================
+
+def read_values(path, row=ROW):
+    """The row's value of each sample in signoff's values.csv, by sample."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpreadError(f"missing {path}")
+    with path.open(newline="") as stream:
+        table = list(csv.reader(stream))
+    if not table or table[0][:3] != ["row", "where", "value"]:
+        raise SpreadError(f"{path}: no header row, where, value")
+
+    values = {}
+    for number, fields in enumerate(table[1:], start=2):
+        if len(fields) < 3:
+            raise SpreadError(f"{path}:{number}: short line {fields}")
+        if fields[0] != row:
+            continue
+        match = SAMPLE_WHERE.search(fields[1])
+        if match is None:
+            raise SpreadError(f"{path}:{number}: no sample in {fields[1]!r}")
+        values[int(match.group(1))] = finite(fields[2], f"{path}:{number}")
+    return values
+
+
+def finite(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpreadError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SpreadError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_log(path):
+    """Figures printed in one sample's command log, and whether the trim
+    logic refused its reading."""
+    path = Path(path)
+    if not path.is_file():
+        return {}, False
+    figures = {}
+    text = path.read_text()
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE_LINE.match(line.strip())
+        if match is not None and match.group(1) in FIGURES:
+            figures[match.group(1)] = finite(match.group(2), f"{path}:{number}")
+    return figures, REFUSED in text
+
+
+def collect(run_dir, samples, bench=BENCH, row=ROW):
+    """One Sample for each of 1..samples. A sample without a value in
+    values.csv has failed, whatever its folder holds."""
+    run_dir = Path(run_dir)
+    if samples < 2:
+        raise SpreadError(f"needs 2 or more samples, got {samples}")
+    values = read_values(run_dir / "spec" / "values.csv", row)
+    extra = sorted(index for index in values if not 1 <= index <= samples)
+    if extra:
+        raise SpreadError(f"values.csv holds samples {extra} beyond the {samples} expected")
+
+    folders = {}
+    bench_dir = run_dir / "spec" / bench
+    if bench_dir.is_dir():
+        for folder in bench_dir.iterdir():
+            match = SAMPLE_DIR.search(folder.name)
+            if match is not None:
+                folders[int(match.group(1))] = folder
+
+    found = []
+    for index in range(1, samples + 1):
+        figures, refused = ({}, False)
+        if index in folders:
+            figures, refused = read_log(folders[index] / "command.log")
+        sample = Sample(index, figures.get("reading_mv"), values.get(index),
+                        figures.get("slope_ppm"), refused)
+        if sample.tc_ppm is not None:
+            logged = figures.get("tc_ppm")
+            if logged is None or abs(logged - sample.tc_ppm) > 1e-3 * max(1.0, abs(logged)):
+                raise SpreadError(f"sample {index}: values.csv gives {sample.tc_ppm} but its "
+                                  f"log gives {logged}")
+        found.append(sample)
+    return found
+
+
+# =============================================================================
+# Summary
+# =============================================================================
+
+@dataclass
+class Spread:
+    samples:       int
+    with_tc:       int
+    tc_sigma:      float
+    tc_worst:      float
+    tc_worst_at:   int
+    slope_sigma:   float
+    reading_mean:  float
+    reading_sigma: float
+    refused:       int
+    failed_other:  int
+
+    @property
+    def refused_share(self):
+        return self.refused / self.samples
+
+
+def sigma(values):
+    return float(np.std(values, ddof=1)) if len(values) >= 2 else math.nan
+
+
+def summarise(samples):
+    if not samples:
+        raise SpreadError("no samples")
+    with_tc = [sample for sample in samples if not sample.failed]
+    readings = [sample.reading_mv for sample in samples if sample.reading_mv is not None]
+    slopes = [sample.slope_ppm for sample in with_tc if sample.slope_ppm is not None]
+    worst = max(with_tc, key=lambda sample: sample.tc_ppm, default=None)
+    refused = sum(1 for sample in samples if sample.failed and sample.refused)
+    return Spread(
+        samples=len(samples),
+        with_tc=len(with_tc),
+        tc_sigma=sigma([sample.tc_ppm for sample in with_tc]),
+        tc_worst=worst.tc_ppm if worst else math.nan,
+        tc_worst_at=worst.index if worst else 0,
+        slope_sigma=sigma(slopes),
+        reading_mean=float(np.mean(readings)) if readings else math.nan,
+        reading_sigma=sigma(readings),
+        refused=refused,
+        failed_other=sum(1 for sample in samples if sample.failed) - refused,
+    )
+
+
+def report(spread, title):
+    rows = [
+        ("samples", f"{spread.samples}"),
+        ("samples with a box TC", f"{spread.with_tc}"),
+        ("box TC, sigma", f"{spread.tc_sigma:.2f} ppm/C"),
+        ("box TC, worst", f"{spread.tc_worst:.2f} ppm/C (sample {spread.tc_worst_at})"),
+        ("slope, sigma", f"{spread.slope_sigma:.2f} ppm/C"),
+        ("mid-code reading, mean", f"{spread.reading_mean:.2f} mV"),
+        ("mid-code reading, sigma", f"{spread.reading_sigma:.2f} mV"),
+        ("refused by the trim logic", f"{spread.refused} ({100 * spread.refused_share:.1f}%)"),
+        ("failed otherwise", f"{spread.failed_other}"),
+    ]
+    width = max(len(name) for name, _ in rows)
+    return "\n".join([title, *(f"{name:<{width}}  {value}" for name, value in rows)]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Mismatch spread of the tc bench")
+    parser.add_argument("run_dir", help="the --out folder of the signoff run")
+    parser.add_argument("--samples", type=int, required=True, help="samples the run was asked for")
+    parser.add_argument("--write", help="also write the summary to this file")
+    args = parser.parse_args(argv)
+    try:
+        spread = summarise(collect(args.run_dir, args.samples))
+    except SpreadError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    text = report(spread, f"tc over {args.samples} mismatch samples, {args.run_dir}")
+    print(text, end="")
+    if args.write:
+        Path(args.write).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
