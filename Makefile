@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lazref.toml
 
-.PHONY: all typical test signoff pending clean
+.PHONY: all typical test signoff pending mismatch mismatch-shares clean
 
 all: test
 
@@ -24,6 +24,19 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# box TC at tt over 200 mismatch samples, with the spread of the mid-code
+# reading; signoff's own verdict on the samples is not the point here, so
+# its exit status is ignored and the summary counts every failed sample
+mismatch:
+	-$(SIGNOFF) sim $(CONFIG) tc --corner tt --samples 200 -j 3 --out build/signoff/mismatch
+	$(PYTHON) -m lazref.spread build/signoff/mismatch --samples 200 \
+		--write build/signoff/mismatch/summary.txt
+
+# the same over 20 samples, with the kit mismatch on for one device group
+# at a time
+mismatch-shares:
+	$(PYTHON) -m lazref.shares --out build/signoff/shares --samples 20 -j 3
 
 clean:
 	rm -rf build

@@ -1,0 +1,116 @@
+# =============================================================================
+# test_spread.py      Tests of the mismatch spread summary
+# =============================================================================
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lazref import spread
+from lazref.spread import SpreadError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# =============================================================================
+# Known answers
+# =============================================================================
+
+def test_known_run_with_a_refused_a_crashed_and_a_missing_sample():
+    samples = spread.collect(CASES / "spread_good", 5)
+    figures = spread.summarise(samples)
+
+    assert [sample.index for sample in samples] == [1, 2, 3, 4, 5]
+    assert figures.samples == 5
+    assert figures.with_tc == 2
+    assert figures.tc_sigma == pytest.approx(math.sqrt(50.0))
+    assert figures.tc_worst == 20.0
+    assert figures.tc_worst_at == 2
+    assert figures.slope_sigma == pytest.approx(math.sqrt(392.0))
+    assert figures.reading_mean == pytest.approx((600.0 + 610.0 + 640.0) / 3)
+    assert figures.refused == 1
+    assert figures.failed_other == 2
+    assert figures.refused_share == pytest.approx(0.2)
+
+
+def test_reading_sigma_over_every_sample_that_has_a_reading():
+    figures = spread.summarise(spread.collect(CASES / "spread_good", 5))
+    readings = [600.0, 610.0, 640.0]
+    mean = sum(readings) / 3
+    expected = math.sqrt(sum((value - mean) ** 2 for value in readings) / 2)
+    assert figures.reading_sigma == pytest.approx(expected)
+
+
+def test_worst_found_in_either_order():
+    figures = spread.summarise(spread.collect(CASES / "spread_reversed", 2))
+    assert figures.tc_worst == 30.0
+    assert figures.tc_worst_at == 1
+    assert figures.tc_sigma == pytest.approx(math.sqrt(162.0))
+    assert figures.slope_sigma == pytest.approx(math.sqrt(800.0))
+
+
+def test_sample_without_a_value_counts_as_failed_never_dropped():
+    samples = spread.collect(CASES / "spread_reversed", 3)
+    figures = spread.summarise(samples)
+    assert figures.samples == 3
+    assert figures.with_tc == 2
+    assert figures.failed_other == 1
+    assert figures.refused == 0
+
+
+def test_report_names_the_refused_share():
+    text = spread.report(spread.summarise(spread.collect(CASES / "spread_good", 5)), "run")
+    assert "refused by the trim logic  1 (20.0%)" in text
+    assert "box TC, worst" in text and "(sample 2)" in text
+
+
+# =============================================================================
+# Bad input
+# =============================================================================
+
+def test_garbled_value_fails():
+    with pytest.raises(SpreadError, match="not a number"):
+        spread.collect(CASES / "spread_garbled", 2)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(SpreadError, match="missing"):
+        spread.collect(tmp_path, 2)
+
+
+def test_value_without_its_log_fails(tmp_path):
+    shutil.copytree(CASES / "spread_reversed", tmp_path / "run")
+    (tmp_path / "run" / "spec" / "tc" / "tt_sample_2" / "command.log").unlink()
+    with pytest.raises(SpreadError, match="sample 2"):
+        spread.collect(tmp_path / "run", 2)
+
+
+def test_log_disagreeing_with_values_fails(tmp_path):
+    shutil.copytree(CASES / "spread_reversed", tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "tc" / "tt_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("tc_ppm = 30.000", "tc_ppm = 15.000"))
+    with pytest.raises(SpreadError, match="sample 1"):
+        spread.collect(tmp_path / "run", 2)
+
+
+def test_non_finite_figure_in_a_log_fails(tmp_path):
+    shutil.copytree(CASES / "spread_reversed", tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "tc" / "tt_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("reading_mv = 600.000", "reading_mv = nan"))
+    with pytest.raises(SpreadError, match="not finite"):
+        spread.collect(tmp_path / "run", 2)
+
+
+def test_more_samples_in_the_run_than_asked_fails(tmp_path):
+    shutil.copytree(CASES / "spread_reversed", tmp_path / "run")
+    values = tmp_path / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "tc_mismatch,tt sample 7,9.0,ppm/C,schematic\n")
+    with pytest.raises(SpreadError, match="beyond"):
+        spread.collect(tmp_path / "run", 2)
+
+
+def test_main_exits_non_zero_on_a_garbled_run(capsys):
+    assert spread.main([str(CASES / "spread_garbled"), "--samples", "2"]) == 1
+    assert "not a number" in capsys.readouterr().err
