@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lazref import bench, measure, mismatch, trim
+from lazref.sweep import false_points
 from lazref.bench import BenchError, emit
 
 TEMP_LOW       = -40.0
@@ -47,6 +48,36 @@ def trimmed_code(corner):
     return result.code
 
 
+def sweep(corner, code, seeds, step_hot, step_cold, name):
+    control = "\n".join([
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc temp {TEMP_START:g} {TEMP_HIGH:g} {step_hot:g}",
+        "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
+        f"wrdata {name}_hot.txt v(vref) core_drop",
+        f"dc temp {TEMP_START:g} {TEMP_LOW:g} {-step_cold:g}",
+        "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
+        f"wrdata {name}_cold.txt v(vref) core_drop",
+    ])
+    body = "\n".join([bench.supply_source(), bench.dut(code), seeds])
+    bench.run_spice(bench.deck("temperature sweep", corner, body, control),
+                    corner.workdir, name)
+    hot = measure.read_wrdata(corner.workdir / f"{name}_hot.txt")
+    cold = measure.read_wrdata(corner.workdir / f"{name}_cold.txt")
+    expected = (int(round((TEMP_HIGH - TEMP_START) / step_hot))
+                + int(round((TEMP_START - TEMP_LOW) / step_cold)) + 1)
+    temps = np.concatenate((cold["temp-sweep"][::-1], hot["temp-sweep"][1:]))
+    if len(temps) != expected or temps[0] != TEMP_LOW or temps[-1] != TEMP_HIGH:
+        raise BenchError(f"sweep gave {len(temps)} points from {temps[0]:g} to "
+                         f"{temps[-1]:g} C, expected {expected} from {TEMP_LOW:g} to "
+                         f"{TEMP_HIGH:g} C")
+    false = [*false_points(cold["temp-sweep"], cold["v(vref)"], corner.vdd),
+             *false_points(hot["temp-sweep"], hot["v(vref)"], corner.vdd)]
+    vref = np.concatenate((cold["v(vref)"][::-1], hot["v(vref)"][1:]))
+    drops = np.concatenate((cold["core_drop"][::-1], hot["core_drop"][1:]))
+    return temps, vref, drops, sorted(set(false))
+
+
 def main():
     corner = mismatch_group(bench.corner_from_environment())
     code = trimmed_code(corner)
@@ -58,30 +89,21 @@ def main():
     # cold side takes 5 C steps. The curve is smooth there, and a 5 C grid
     # moves its extremes by well under 1 uV.
     seeds, _ = bench.settled_state(corner, code, TEMP_START, "sweep")
-    control = "\n".join([
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc temp {TEMP_START:g} {TEMP_HIGH:g} {TEMP_STEP_HOT:g}",
-        "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
-        "wrdata sweep_hot.txt v(vref) core_drop",
-        f"dc temp {TEMP_START:g} {TEMP_LOW:g} {-TEMP_STEP_COLD:g}",
-        "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
-        "wrdata sweep_cold.txt v(vref) core_drop",
-    ])
-    body = "\n".join([bench.supply_source(), bench.dut(code), seeds])
-    bench.run_spice(bench.deck("temperature sweep", corner, body, control),
-                    corner.workdir, "sweep")
-    hot = measure.read_wrdata(corner.workdir / "sweep_hot.txt")
-    cold = measure.read_wrdata(corner.workdir / "sweep_cold.txt")
-    temps = np.concatenate((cold["temp-sweep"][::-1], hot["temp-sweep"][1:]))
-    vref = np.concatenate((cold["v(vref)"][::-1], hot["v(vref)"][1:]))
-    drops = np.concatenate((cold["core_drop"][::-1], hot["core_drop"][1:]))
-    expected = (int(round((TEMP_HIGH - TEMP_START) / TEMP_STEP_HOT))
-                + int(round((TEMP_START - TEMP_LOW) / TEMP_STEP_COLD)) + 1)
-    if len(temps) != expected or temps[0] != TEMP_LOW or temps[-1] != TEMP_HIGH:
-        raise BenchError(f"sweep gave {len(temps)} points from {temps[0]:g} to "
-                         f"{temps[-1]:g} C, expected {expected} from {TEMP_LOW:g} to "
-                         f"{TEMP_HIGH:g} C")
+    temps, vref, drops, false = sweep(corner, code, seeds, TEMP_STEP_HOT, TEMP_STEP_COLD,
+                                      "sweep")
+
+    # A point outside the rails is a false state of the kit's poly model. The
+    # sweep is then run again on a finer grid, which takes another path, and
+    # only a sweep with no such point is measured.
+    if false:
+        print(f"# false points at {', '.join(f'{temp:g}' for temp in false)} C, "
+              "sweeping again on a finer grid")
+        temps, vref, drops, false = sweep(corner, code, seeds, TEMP_STEP_HOT / 2,
+                                          TEMP_STEP_COLD / 5, "sweep_fine")
+        if false:
+            raise BenchError("false points in both sweeps, at "
+                             + ", ".join(f"{temp:g}" for temp in false) + " C")
+
     for temp, drop in zip(temps, drops):
         bench.check_core_running(drop, temp, f"sweep at {temp:g} C")
 

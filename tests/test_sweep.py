@@ -1,0 +1,41 @@
+# =============================================================================
+# test_sweep.py      Tests of the false-point check of temperature sweeps
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from lazref.sweep import false_points
+
+VDD = 1.8
+
+
+def test_sweep_inside_the_rails_has_no_false_points():
+    cold = np.arange(25.0, -41.0, -5.0)
+    assert false_points(cold, 0.6 + 20e-6 * (cold - 25.0), VDD) == []
+
+
+def test_points_above_and_below_the_rails_are_found():
+    cold = np.arange(25.0, -41.0, -5.0)
+    values = np.full(len(cold), 0.6)
+    values[-2] = 10.7
+    values[3] = -1.26
+    assert false_points(cold, values, VDD) == [10.0, -35.0]
+    assert false_points(cold[::-1], values[::-1], VDD) == [-35.0, 10.0]
+
+
+def test_rail_values_themselves_are_false():
+    temps = np.array([0.0, 1.0, 2.0, 3.0])
+    assert false_points(temps, [0.6, 0.0, VDD, 0.6], VDD) == [1.0, 2.0]
+
+
+def test_not_a_number_is_false():
+    temps = np.array([0.0, 1.0, 2.0])
+    assert false_points(temps, [0.6, float("nan"), 0.6], VDD) == [1.0]
+
+
+def test_bad_shapes_fail():
+    with pytest.raises(ValueError):
+        false_points([0.0], [0.6], VDD)
+    with pytest.raises(ValueError):
+        false_points([0.0, 1.0, 2.0], [0.6, 0.6], VDD)
