@@ -77,23 +77,28 @@ def finite(text, where):
 
 
 def read_log(path):
-    """Figures printed in one sample's command log, and whether the trim
-    logic refused its reading."""
+    """Figures printed in one sample's command log, whether the bench
+    stopped on an error, and whether the trim logic refused the reading."""
     path = Path(path)
     if not path.is_file():
-        return {}, False
+        return {}, True, False
     figures = {}
     text = path.read_text()
     for number, line in enumerate(text.splitlines(), start=1):
         match = FIGURE_LINE.match(line.strip())
         if match is not None and match.group(1) in FIGURES:
             figures[match.group(1)] = finite(match.group(2), f"{path}:{number}")
-    return figures, REFUSED in text
+    stopped = any(line.startswith("error:") for line in text.splitlines())
+    return figures, stopped, REFUSED in text
 
 
 def collect(run_dir, samples, bench=BENCH, row=ROW):
-    """One Sample for each of 1..samples. A sample without a value in
-    values.csv has failed, whatever its folder holds."""
+    """One Sample for each of 1..samples, with its figures from its own log.
+
+    signoff writes no value of the row for any sample once one sample has
+    failed, so the logs are read for every sample, and values.csv, where it
+    holds a sample, must agree with its log. A sample whose log holds no box
+    TC, or stops on an error, has failed, and a missing log counts so too."""
     run_dir = Path(run_dir)
     if samples < 2:
         raise SpreadError(f"needs 2 or more samples, got {samples}")
@@ -112,17 +117,18 @@ def collect(run_dir, samples, bench=BENCH, row=ROW):
 
     found = []
     for index in range(1, samples + 1):
-        figures, refused = ({}, False)
+        figures, stopped, refused = {}, True, False
         if index in folders:
-            figures, refused = read_log(folders[index] / "command.log")
-        sample = Sample(index, figures.get("reading_mv"), values.get(index),
-                        figures.get("slope_ppm"), refused)
-        if sample.tc_ppm is not None:
-            logged = figures.get("tc_ppm")
-            if logged is None or abs(logged - sample.tc_ppm) > 1e-3 * max(1.0, abs(logged)):
-                raise SpreadError(f"sample {index}: values.csv gives {sample.tc_ppm} but its "
-                                  f"log gives {logged}")
-        found.append(sample)
+            figures, stopped, refused = read_log(folders[index] / "command.log")
+        tc_ppm = None if stopped else figures.get("tc_ppm")
+        if index in values and (tc_ppm is None or
+                                abs(tc_ppm - values[index]) > 1e-3 * max(1.0, abs(tc_ppm))):
+            raise SpreadError(f"sample {index}: values.csv gives {values[index]} but its "
+                              f"log gives {tc_ppm}")
+        if values and index not in values and tc_ppm is not None:
+            raise SpreadError(f"sample {index}: a box TC in its log but none in values.csv")
+        found.append(Sample(index, figures.get("reading_mv"), tc_ppm,
+                            None if tc_ppm is None else figures.get("slope_ppm"), refused))
     return found
 
 

@@ -114,3 +114,20 @@ def test_more_samples_in_the_run_than_asked_fails(tmp_path):
 def test_main_exits_non_zero_on_a_garbled_run(capsys):
     assert spread.main([str(CASES / "spread_garbled"), "--samples", "2"]) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+def test_logs_stand_in_where_signoff_wrote_no_sample_values():
+    figures = spread.summarise(spread.collect(CASES / "spread_unwritten", 3))
+    assert figures.with_tc == 2
+    assert figures.tc_worst == 22.0
+    assert figures.tc_worst_at == 2
+    assert figures.failed_other == 1
+    assert figures.reading_mean == pytest.approx(601.0)
+
+
+def test_box_tc_in_a_log_that_values_csv_lacks_fails(tmp_path):
+    shutil.copytree(CASES / "spread_good", tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "tc" / "tt_sample_4" / "command.log"
+    log.write_text("reading_mv = 601.000\ntc_ppm = 9.000\nslope_ppm = 9.000\n")
+    with pytest.raises(SpreadError, match="sample 4"):
+        spread.collect(tmp_path / "run", 5)
