@@ -39,3 +39,25 @@ def test_bad_shapes_fail():
         false_points([0.0], [0.6], VDD)
     with pytest.raises(ValueError):
         false_points([0.0, 1.0, 2.0], [0.6, 0.6], VDD)
+
+
+def test_lone_point_off_its_neighbours_is_found_either_sign():
+    hot = np.arange(25.0, 126.0, 1.0)
+    values = 0.6 + 1e-6 * (hot - 25.0)
+    values[40] += 0.6e-3
+    values[70] -= 60e-6
+    assert false_points(hot, values, VDD) == [65.0, 95.0]
+
+
+def test_lone_point_within_the_limit_is_kept():
+    temps = np.arange(0.0, 5.0)
+    values = np.full(5, 0.6)
+    values[2] += 40e-6
+    assert false_points(temps, values, VDD) == []
+
+
+def test_step_of_the_models_is_not_a_false_point():
+    hot = np.arange(100.0, 126.0, 1.0)
+    values = 0.6 + 1e-6 * (hot - 100.0)
+    values[hot < 118] -= 0.5e-3 * np.linspace(0.0, 1.0, int(np.sum(hot < 118))) ** 2
+    assert false_points(hot, values, VDD) == []
