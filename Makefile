@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all typical layout extract plot test signoff crossings startup-mismatch pending clean
+.PHONY: all typical layout extract plot test signoff crossings startup-mismatch mismatch mismatch-shares pending clean
 
 all: test
 
@@ -59,6 +59,19 @@ startup-mismatch: extract
 		--corner tt -j 2 --out build/startup_mismatch/signoff
 	$(PYTHON) -m lazref.sweep build/startup_mismatch/signoff/spec/values.csv \
 		sweeps/startup_mismatch.toml build/startup_mismatch
+
+# box TC at tt over 200 mismatch samples, with the spread of the mid-code
+# reading; signoff's own verdict on the samples is not the point here, so
+# its exit status is ignored and the summary counts every failed sample
+mismatch: extract
+	-$(SIGNOFF) sim $(CONFIG) tc --corner tt --samples 200 -j 3 --out build/signoff/mismatch
+	$(PYTHON) -m lazref.spread build/signoff/mismatch --samples 200 \
+		--write build/signoff/mismatch/summary.txt
+
+# the same over 20 samples, with the kit mismatch on for one device group
+# at a time
+mismatch-shares: extract
+	$(PYTHON) -m lazref.shares --out build/signoff/shares --samples 20 -j 3
 
 clean:
 	rm -rf build
