@@ -183,3 +183,107 @@ with the shortest run that shows it.
      - A configuration of kind analog with the extracted core comes with the
        drawn core.
      - not built yet; listed in signoff/pending as extracted_core.
+
+4. Review of the drawn-core plan
+================================
+
+The drawn core, the model and the trim logic were reviewed once the first
+circuits had run, against the logs and waveforms of those runs. The cases
+are listed in the next table. Results name the run that made them. The
+model findings (16, 19 and 23) are covered when the model, the trim logic
+bench and the datasheet are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with result
+   * - 13
+     - V_REF overshot at every power-up, to 726 to 1295 mV, because the
+       output leg shared the pulled-down vg and the bypass charged C_F.
+     - serious
+     - The start-up holds vl and vref at vss until an RC delay after
+       release, and C_F then charges through R_L. The bypass timer starts
+       at the end of the hold.
+     - startup_overshoot and startup_offset_overshoot rows at every corner
+       and at -40, 27 and 125 C. RESULT_13
+   * - 14
+     - With capacitance-only extraction, unequal wiring in R1's and R2's
+       sections changes their tap ratios unseen.
+     - serious
+     - R2 is drawn as the mirror image of R1, jumpers and taps included,
+       and the divider feet meet on the axis. The layout script reports the
+       wiring resistance of every section.
+     - tests/test_layout_wiring.py holds each pair of sections within
+       10 Ohm. RESULT_14
+   * - 15
+     - The worst TC of 20 samples (54.9 ppm/C) implied a sigma near
+       25 ppm/C, so a new set of seeds would fail one time in three.
+     - serious
+     - The share of each mismatch group was measured and the largest terms
+       were cut (design notes).
+     - tc_mismatch row; `make mismatch-shares` and `make mismatch`.
+       RESULT_15
+   * - 16
+     - The model had no term for A0's input error.
+     - serious
+     - Term V_A0(T) from a run of the amplifier alone.
+     - not built yet (model row in the pending list).
+   * - 17
+     - With the dividers outside the drawn core, its tap pins had no
+       neighbours and nodes c to f had no pins.
+     - minor
+     - The drawn leaf's ports are the nets its neighbours need (a, c, d, e,
+       f, a_tap, b_tap). The tap dividers, the cascode bias and the loop
+       capacitors are in lazref_divider.
+     - LVS of the core configuration. RESULT_17
+   * - 18
+     - A slip planted in the schematic core is never simulated once the
+       core is drawn, and a layout slip can pass every extracted row.
+     - minor
+     - The circuit fault sits in the start-up leaf, the layout fault in the
+       layout script.
+     - faults hold_gate_on_chain (startup_overshoot) and r2_tap_shifted
+       (LVS). RESULT_18
+   * - 19
+     - A valid reading near the fail threshold can trim outside +-0.3%
+       once the trim units' own error adds.
+     - minor
+     - Threshold or a fixed unit, with edge cases in the logic bench.
+     - not built yet (trim logic bench in the pending list).
+   * - 20
+     - A0's offset alone can take 3 sigma of dies near the edge of the trim
+       range.
+     - minor
+     - The spread of the mid-code reading is measured over 200 samples.
+     - `make mismatch`. RESULT_20
+   * - 21
+     - The CPU budget for the extracted core was a guess.
+     - minor
+     - One extracted run of each bench kind was timed. Magic's netlist ran
+       the function bench 6.6 times slower than the schematic, so the
+       simulated netlist merges identical parallel fingers.
+     - the CI log's time. RESULT_21
+   * - 22
+     - A2's output sat 10 mV inside the amplifier's range at fast and vn
+       20 mV above its floor at slow.
+     - minor
+     - The range is measured at each amplifier's own operating point. M4 to
+       M6 were widened and the cascode bias lowered, so every output keeps
+       its margin, also at the crossings.
+     - amp_margin row at every corner. RESULT_22
+   * - 23
+     - V_REF is a 32 MOhm source, so load leakage moves it.
+     - minor
+     - The datasheet states the output resistance and the leakage allowed.
+     - not built yet (datasheet).
+   * - 24
+     - The curvature branch was checked on the landed circuit: 93% of the
+       bow removed.
+     - note
+     - none needed
+     - recorded for the datasheet.
