@@ -21,6 +21,7 @@ TEMP_HIGH      = 125.0
 TEMP_STEP_HOT  = 1.0
 TEMP_STEP_COLD = 5.0
 TEMP_START     = 25.0
+MOST_REPLACED  = 3
 
 
 def mismatch_group(corner):
@@ -100,9 +101,25 @@ def main():
               "sweeping again on a finer grid")
         temps, vref, drops, false = sweep(corner, code, seeds, TEMP_STEP_HOT / 2,
                                           TEMP_STEP_COLD / 5, "sweep_fine")
-        if false:
+
+    # A point that both paths leave false is taken from an operating point
+    # seeded by a supply ramp at that temperature, as the vref bench reads
+    # V_REF, with its own rail and core checks. Few such points are expected.
+    if false:
+        if len(false) > MOST_REPLACED:
             raise BenchError("false points in both sweeps, at "
                              + ", ".join(f"{temp:g}" for temp in false) + " C")
+        for temp in false:
+            index = int(np.flatnonzero(temps == temp)[0])
+            point, _ = bench.operating_point(corner, code, temp, f"point_{index}")
+            print(f"# {temp:g} C from a ramp-seeded operating point: "
+                  f"{point['vref'] * 1e3:.4f} mV")
+            vref[index] = point["vref"]
+            drops[index] = point["core_drop"]
+        left = false_points(temps, vref, corner.vdd)
+        if left:
+            raise BenchError("false points after the operating points, at "
+                             + ", ".join(f"{temp:g}" for temp in left) + " C")
 
     for temp, drop in zip(temps, drops):
         bench.check_core_running(drop, temp, f"sweep at {temp:g} C")
