@@ -76,6 +76,13 @@ def sweep(corner, code, seeds, step_hot, step_cold, name):
              *false_points(hot["temp-sweep"], hot["v(vref)"], corner.vdd)]
     vref = np.concatenate((cold["v(vref)"][::-1], hot["v(vref)"][1:]))
     drops = np.concatenate((cold["core_drop"][::-1], hot["core_drop"][1:]))
+
+    # a point where the core sits in its zero state is false as well
+    for temp, drop in zip(temps, drops):
+        try:
+            bench.check_core_running(drop, temp, "sweep")
+        except BenchError:
+            false.append(float(temp))
     return temps, vref, drops, sorted(set(false))
 
 
@@ -93,7 +100,8 @@ def main():
     temps, vref, drops, false = sweep(corner, code, seeds, TEMP_STEP_HOT, TEMP_STEP_COLD,
                                       "sweep")
 
-    # A point outside the rails is a false state of the kit's poly model. The
+    # A point outside the rails, off its neighbours or with the core stopped
+    # is a false state of the kit's poly model or of the sweep's path. The
     # sweep is then run again on a finer grid, which takes another path, and
     # only a sweep with no such point is measured.
     if false:

@@ -5,10 +5,10 @@
 import numpy as np
 
 # The bow of V_REF bends a 5 C grid by under 10 uV, so a point 50 uV off the
-# line through its agreeing neighbours is a false state of the kit's poly
-# model. A step, where the neighbours themselves disagree, is left alone,
-# because the kit's models give such steps at a fixed temperature whatever
-# the path of the sweep.
+# line through its neighbours is a false state of the kit's poly model, unless
+# the neighbours themselves differ by half as much or more. That leaves a
+# steep slope and the step that the kit's models give at a fixed temperature
+# alone, whatever the path of the sweep.
 SPIKE_V = 50e-6
 
 
@@ -23,7 +23,7 @@ def false_points(temps, values, vdd, spike=SPIKE_V):
     bad = ~(np.isfinite(values) & (values > 0.0) & (values < vdd))
 
     with np.errstate(invalid="ignore"):
-        off_line = np.abs(values[1:-1] - 0.5 * (values[:-2] + values[2:])) > spike
-        agreeing = np.abs(values[2:] - values[:-2]) < spike
-    bad[1:-1] |= off_line & agreeing
+        deviation = np.abs(values[1:-1] - 0.5 * (values[:-2] + values[2:]))
+        spread = np.abs(values[2:] - values[:-2])
+        bad[1:-1] |= (deviation > spike) & (deviation > 2.0 * spread)
     return [float(temp) for temp in temps[bad]]

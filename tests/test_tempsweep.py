@@ -61,3 +61,15 @@ def test_step_of_the_models_is_not_a_false_point():
     values = 0.6 + 1e-6 * (hot - 100.0)
     values[hot < 118] -= 0.5e-3 * np.linspace(0.0, 1.0, int(np.sum(hot < 118))) ** 2
     assert false_points(hot, values, VDD) == []
+
+
+def test_lone_point_on_a_steep_slope_is_found():
+    cold = np.arange(25.0, -41.0, -5.0)
+    values = 0.6 + 60e-6 * (25.0 - cold)
+    values[-3] += 22e-3
+    assert false_points(cold, values, VDD) == [-30.0]
+
+
+def test_steep_slope_alone_has_no_false_points():
+    cold = np.arange(25.0, -41.0, -5.0)
+    assert false_points(cold, 0.6 + 200e-6 * (25.0 - cold) ** 1.2, VDD) == []
