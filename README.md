@@ -7,8 +7,10 @@ error amplifiers of a power-management chip, and runs from 1.62 to 1.98 V over
 nonlinear-compensation branch (Q2 and Q3, held by A1 and A2) removes the
 V_T ln(T/Tr) curvature. A cascoded PMOS mirror with a 5-bit trim copies the
 sum into R_L, made of the same poly unit as R1 and R2, and an RC filter after
-R_L sets the output noise. The design is a first cut on the schematic. The
-core is not drawn yet.
+R_L sets the output noise. The core (PNP array, R0 to R5, R_L and the
+mirrors M0 to M8) is drawn by a klayout.db script and every whole-circuit row
+runs on its extraction. The amplifiers, start-up, trim units, tap dividers
+and output filter are schematics.
 
 ## 1. Block diagram
 
@@ -18,14 +20,15 @@ The signal flow is shown below.
   vdd ──┬────────────────┬─────────────────────────────┬──────────────────┐
         │                │                             │                  │
   ┌─────┴──────┐  vg  ┌──┴───────────────────────┐ vg  │  ┌───────────────┴──┐
-  │ start-up   ├─────►│ lazref_core              ├─────┼─►│ lazref_trim      │
+  │ start-up   ├─────►│ lazref_core (drawn)      ├─────┼─►│ lazref_trim      │
   │ release on │◄─────┤ Q0 x8, Q1, Q2, Q3        │ vcas│  │ 5 binary units   │
-  │ R0 drop,   │ r0   │ R0..R5, RD dividers, R_L ├─────┼─►│ into vl          │
-  │ bypass     │ sense│ M0..M8 with cascodes     │ vl  │  │ R_F  vl -> vref  ├──► vref
-  │ timer      ├─byp──┼──────────────────────────┼─────┼─►│ C_F  vref -> vss │
-  └────────────┘      └──┬─────────┬─────────┬───┘     │  │ NMOS bypass      │
-                         │         │         │         │  └──────▲───────────┘
-                    A0: b,a→vg  A1: e,c→vn  A2: f,a→vf          trim[4:0]
+  │ R0 drop,   │ r0   │ R0..R5, R_L              ├─────┼─►│ into vl          │
+  │ hold and   │ sense│ M0..M8 with cascodes     │ vl  │  │ R_F  vl -> vref  ├──► vref
+  │ bypass     ├─byp──┼──────────────────────────┼─────┼─►│ C_F  vref -> vss │
+  │ timers     ├─hold─┼──────────────────────────┼─────┼─►│ bypass, hold     │
+  └────────────┘      └──┬─────────┬─────────┬───┘     │  └──────▲───────────┘
+                         │ c,d,e,f │         │  lazref_divider:   trim[4:0]
+                    A0: b,a→vg  A1: e,c→vn  A2: f,a→vf   taps, vcas, loop caps
 ```
 
 ## 2. Results
@@ -68,19 +71,29 @@ on 8 cores.
 ## 3. Set-up
 
 `signoff`, the project's sign-off command, must be on the PATH, with ngspice,
-Icarus Verilog and the SKY130 kit in `$PDK_ROOT`. Only a run whose last line
-is SIGNOFF PASS is signed off. Open items, each with its figure and reason,
-are listed in `signoff/pending`, which CI prints.
+Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit in `$PDK_ROOT`.
+Only a run whose last line is SIGNOFF PASS is signed off. Open items, each
+with its figure and reason, are listed in `signoff/pending`, which CI prints.
+The layout script imports the `klayout` package from PyPI
+(`requirements.txt`).
 
 Two commands do the set-up on a fresh machine. The first runs the whole
 circuit at the typical corner and prints V_REF and the supply current. The
-second passes the tests, which are the measurement and trim tests and the
-whole sign-off run.
+second draws and extracts the core, passes the measurement, trim, layout
+and netlist tests, and runs every configuration in `signoff/` whole.
 
 ```
 make typical
 make test
 ```
+
+The three configurations are given in the next table.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/lazref_core.toml` | analog | the drawn core: DRC (KLayout and Magic), LVS, and core_function at three corners with the extracted core; the layout fault |
+| `signoff/lazref.toml` | models | every row of the specification and the project rows, whole circuit with the extracted core; the circuit fault |
+| `signoff/lazref_schematic.toml` | models | noise_1k_schematic, the noise row with the core on its schematic |
 
 ## 4. Ports
 
@@ -93,11 +106,27 @@ The ports of the top level are given in the next table.
 | vref      | output    | 600 mV after trim, for a high-impedance load  |
 | trim0..4  | input     | trim code, trim0 is the LSB, high turns a unit on |
 
-The blocks keep the ports of the plan with three changes. The mirror gate
-filter was replaced by a filter after R_L (R_F from vl to vref, C_F to vss),
-so vgf is gone and the core brings out vl. The start-up senses the drop
-across R0 on r0_top and r0_bottom instead of a replica PNP, and drives the
-bypass switch in lazref_trim through byp.
+The drawn core, `lazref_core`, holds exactly what its layout holds, so its
+ports are the nets that its neighbours need. They are given in the next
+table.
+
+| port            | connects to                                          |
+|-----------------|------------------------------------------------------|
+| vdd, vss        | supplies; vss is also the PNP collectors and the substrate |
+| vg              | gate of M0 to M3 and M8, from A0                     |
+| vn, vf          | gates of M4 to M6 and of M7, from A1 and A2          |
+| vcas            | gate of every cascode, from the bias in lazref_divider |
+| a, r0_top       | nodes A and B of the core (Q1 and R0 top)            |
+| r0_bottom       | Q0 emitters, for the start-up's R0 drop              |
+| c, d, e, f      | nodes of the curvature branch, to their tap dividers |
+| a_tap, b_tap    | 3/8 taps of R1 and R2, to A0 and A2                  |
+| vl              | R_L node, to the trim units and R_F                  |
+
+The tap dividers of C, D, E and F, the cascode bias and the three loop
+capacitors are a schematic leaf of their own, `lazref_divider`, whose ports
+are vdd, vss, vg, vcas, vn, vf, c, d, e, f and the taps c_tap, e_tap and
+f_tap. The start-up drives the bypass switch through byp and the output hold
+through hold, both in `lazref_trim`.
 
 ## 5. Trim
 
@@ -127,14 +156,65 @@ gives their figures with 25 pF to vdd, as a follower (schematic).
 
 The offset deck gives a sigma of 0.34 mV over 20 samples at tt.
 
-## 7. Contents
+## 7. Drawn core
+
+`layout/lazref_core.py` writes `build/gds/lazref_core.gds` (`make layout`).
+It places the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` cell, read from
+`$PDK_ROOT` at build time, in a 5 x 5 array with Q1 at the centre, the eight
+Q0 around it, Q2 and Q3 symmetric in the middle row, and a ring of dummies.
+R0 to R5 and R_L are one row of 5.73 um res_xhigh_po bars. R1 and R2
+interleave about a common centre, and R2 is the mirror image of R1, jumpers
+and taps included. Their feet meet on the divider axis and return to the PNP
+collectors on a track of their own. M0 to M3 and M8 are interleaved in one
+common-centroid row with dummy fingers at both ends, and M4 to M7 follow in
+rows of their own. Every count and size is in one table at the top of the
+script. The core is 258,310 um2.
+
+![drawn core](doc/lazref_core_layout.png)
+
+The script also writes the wiring resistance of each section of R1 and R2
+to `build/gds/lazref_core.wiring.txt`, and `tests/test_layout_wiring.py`
+holds each pair of sections within 10 Ohm. The figures of this revision are
+given in the next table (Ohm, from the drawn geometry).
+
+| section | R1 | R2 |
+|---|---|---|
+| feed | 2.711 | 2.035 |
+| upper | 26.257 | 26.069 |
+| tap | 2.450 | 2.450 |
+| lower | 14.868 | 13.930 |
+| return | 9.975 | 9.975 |
+
+Magic's extraction (capacitance only) leaves every finger a device of its
+own, which ran the whole-circuit benches 6.6 times slower than the
+schematic. `make extract` therefore merges the identical parallel fingers of
+Magic's netlist into instances of m = mult = N (`layout/merge_fingers.py`),
+keeping every extracted capacitor, and every configuration simulates that
+netlist. The sign-off command's pex check holds it to the schematic and to
+Magic's capacitance. `make plot` redraws the picture above.
+
+## 8. Recorded sweeps
+
+The sweeps below are too long for CI. Each is a make target, and its last
+results are recorded in the design notes with the run that made them.
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | function, stability and startup at six crossings of process, supply, temperature and passives, extracted core | design notes, section 2 |
+| `make mismatch` | tc at tt over 200 mismatch samples, with the spread of the mid-code reading | design notes 1.29 |
+| `make mismatch-shares` | tc at tt over 20 samples with mismatch in one device group at a time (schematic) | design notes 1.29 |
+| `make startup-mismatch` | start-up at -40 C over 20 samples with A0's offset in both signs | design notes 1.32 |
+
+## 9. Contents
 
 | path                   | content                                          |
 |------------------------|--------------------------------------------------|
 | spice/                 | one hand-written subcircuit per block            |
+| layout/                | core layout script, finger merge, layout picture |
+| sweeps/                | configurations of the recorded sweeps            |
 | rtl/                   | trim code logic                                  |
 | benches/               | command benches run by `signoff`, amplifier decks |
 | lazref/                | bench helpers, measurements, trim driver         |
-| tests/                 | tests of the measurements and the trim driver    |
+| tests/                 | tests of the measurements, trim driver, layout wiring and netlist tools; planted faults |
 | signoff/               | configuration, locked limits copy, pending list  |
 | doc/                   | design review findings and design notes          |
