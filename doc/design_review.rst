@@ -8,9 +8,10 @@ Lazref design review findings
 The plan of Lazref was reviewed before design work by reviewers who had only
 the specification and the plan, and a second time after the first circuits
 were planned. Each finding below gives the failing case, its severity, the
-fix, and the test or run that covers it. Every result in the tables comes from
-the whole sign-off run (`signoff run signoff/lazref.toml`) of this revision,
-on the schematic, because the core is not drawn yet.
+fix, and the test or run that covers it. Results in sections 2 and 3 come
+from the whole sign-off run of the revision that fixed each case, on the
+schematic. Results in section 4 come from the whole sign-off run of this
+revision (`make test`), with the extracted core unless they say otherwise.
 
 2. First review
 ===============
@@ -182,7 +183,9 @@ with the shortest run that shows it.
      - serious
      - A configuration of kind analog with the extracted core comes with the
        drawn core.
-     - not built yet; listed in signoff/pending as extracted_core.
+     - signoff/lazref.toml runs every row with the extracted core, and
+       signoff/lazref_core.toml holds the drawn core to DRC, LVS and
+       core_function at three corners (see section 4).
 
 4. Review of the drawn-core plan
 ================================
@@ -210,7 +213,7 @@ bench and the datasheet are built.
        release, and C_F then charges through R_L. The bypass timer starts
        at the end of the hold.
      - startup_overshoot and startup_offset_overshoot rows at every corner
-       and at -40, 27 and 125 C. RESULT_13
+       and at -40, 27 and 125 C. Met: at most 0.131% (fast, 125 C), and 0.186% with the adverse offsets; settling 91 to 156 us.
    * - 14
      - With capacitance-only extraction, unequal wiring in R1's and R2's
        sections changes their tap ratios unseen.
@@ -219,7 +222,7 @@ bench and the datasheet are built.
        and the divider feet meet on the axis. The layout script reports the
        wiring resistance of every section.
      - tests/test_layout_wiring.py holds each pair of sections within
-       10 Ohm. RESULT_14
+       10 Ohm. Met: the sections differ by at most 0.94 Ohm.
    * - 15
      - The worst TC of 20 samples (54.9 ppm/C) implied a sigma near
        25 ppm/C, so a new set of seeds would fail one time in three.
@@ -227,7 +230,7 @@ bench and the datasheet are built.
      - The share of each mismatch group was measured and the largest terms
        were cut (design notes).
      - tc_mismatch row; `make mismatch-shares` and `make mismatch`.
-       RESULT_15
+       Missed: sigma 27.7 ppm/C over 200 schematic samples, worst of the row's 20 samples 107.1 ppm/C on the extracted core; in the pending list with seven recorded attempts.
    * - 16
      - The model had no term for A0's input error.
      - serious
@@ -240,7 +243,7 @@ bench and the datasheet are built.
      - The drawn leaf's ports are the nets its neighbours need (a, c, d, e,
        f, a_tap, b_tap). The tap dividers, the cascode bias and the loop
        capacitors are in lazref_divider.
-     - LVS of the core configuration. RESULT_17
+     - LVS of the core configuration. Met: LVS matches.
    * - 18
      - A slip planted in the schematic core is never simulated once the
        core is drawn, and a layout slip can pass every extracted row.
@@ -248,7 +251,7 @@ bench and the datasheet are built.
      - The circuit fault sits in the start-up leaf, the layout fault in the
        layout script.
      - faults hold_gate_on_chain (startup_overshoot) and r2_tap_shifted
-       (LVS). RESULT_18
+       (LVS). Both caught.
    * - 19
      - A valid reading near the fail threshold can trim outside +-0.3%
        once the trim units' own error adds.
@@ -260,14 +263,14 @@ bench and the datasheet are built.
        range.
      - minor
      - The spread of the mid-code reading is measured over 200 samples.
-     - `make mismatch`. RESULT_20
+     - `make mismatch`. Mid-code reading 598.2 mV mean, 11.8 mV sigma, 1 of 200 schematic samples (0.5%) outside the trim range; not run on the extracted core.
    * - 21
      - The CPU budget for the extracted core was a guess.
      - minor
      - One extracted run of each bench kind was timed. Magic's netlist ran
        the function bench 6.6 times slower than the schematic, so the
        simulated netlist merges identical parallel fingers.
-     - the CI log's time. RESULT_21
+     - the CI log's time. The whole run of the three configurations took 16 minutes on 8 cores.
    * - 22
      - A2's output sat 10 mV inside the amplifier's range at fast and vn
        20 mV above its floor at slow.
@@ -275,7 +278,7 @@ bench and the datasheet are built.
      - The range is measured at each amplifier's own operating point. M4 to
        M6 were widened and the cascode bias lowered, so every output keeps
        its margin, also at the crossings.
-     - amp_margin row at every corner. RESULT_22
+     - amp_margin row at every corner. Met: 132.8 mV at slow at least, and 77.6 mV at the worst crossing.
    * - 23
      - V_REF is a 32 MOhm source, so load leakage moves it.
      - minor

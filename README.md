@@ -33,40 +33,58 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure from the
-whole sign-off run (`signoff run signoff/lazref.toml`) of this revision. Every
-figure comes from the schematic, simulated with junction areas and estimated
-wire loads. The noise figures come from .noise with the poly bodies' thermal
-noise added by the bench.
-Corner tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high
-resistors and capacitors, fast is ff at 1.98 V and 125 C with low ones.
+The table below gives each row with its figure from the whole sign-off run
+of this revision (`make test`, which runs every configuration in `signoff/`;
+the run that made these figures took 16 minutes on 8 cores). Unless the
+source says schematic, every figure comes from the whole circuit with the
+core extracted from its layout (capacitance only, parallel fingers merged)
+and the other blocks on their schematics, simulated with junction areas and
+estimated wire loads. The noise figures come from .noise with the poly
+bodies' thermal noise added by the bench. Corner tt is 1.8 V and 27 C, slow
+is ss at 1.62 V and -40 C with high resistors and capacitors, fast is ff at
+1.98 V and 125 C with low ones.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| function_typical, untrimmed V_REF at code 16 | 570 to 630 mV | 599.62 mV | tt | schematic |
-| function, untrimmed V_REF at code 16 | 570 to 630 mV | 599.62 mV | 599.20 mV (fast) | schematic |
-| vref, trimmed V_REF at 27 C | 598.2 to 601.8 mV | 599.53 mV | 599.23 mV (fast) | schematic |
-| vref_mismatch, 20 samples at tt | 598.2 to 601.8 mV | 599.01 to 601.10 mV | | schematic |
-| tc, box method, -40 to 125 C | at most 25 ppm/C | 5.75 ppm/C | 15.05 ppm/C (slow) | schematic |
-| tc_mismatch, 20 samples at tt | at most 60 ppm/C | 5.7 to 54.9 ppm/C | | schematic |
-| tc_stretch (stretch) | at most 10 ppm/C | 5.75 ppm/C | | schematic |
-| noise_1k into 10 pF | at most 500 nV/rtHz | 244 nV/rtHz | 244 nV/rtHz (tt) | schematic, .noise |
-| noise_integrated, 10 Hz to 100 kHz (stretch) | at most 150 uVrms | 84.6 uVrms | 84.6 uVrms (tt) | schematic, .noise |
-| psrr_1k | at least 45 dB | 79.3 dB | 69.4 dB (slow) | schematic |
-| supply_current | at most 50 uA | 23.8 uA | | schematic |
-| startup, 1% after a 10 us ramp | at most 200 us | 52.6 to 99.3 us | 116.0 us (slow, 125 C) | schematic |
-| startup_idle | at most 50 nA | 21.0 nA | 21.0 nA (tt) | schematic |
-| stability_a0, phase margin | at least 45 deg | 88.5 deg | 83.8 deg (slow) | schematic |
-| stability_a1, phase margin | at least 45 deg | 80.9 deg | 80.9 deg (tt) | schematic |
-| stability_a2, phase margin | at least 45 deg | 127.7 deg | 59.7 deg (slow) | schematic |
-| startup_offset, adverse A0 and release offsets | at most 200 us | 70.9 to 102.9 us | 120.8 us (slow, 125 C) | schematic |
-| code_step, 0.1% after code 16 to 15 | at most 10 ms | 2.44 ms | | schematic |
+| core_function, untrimmed V_REF at code 16 | 570 to 630 mV | 599.34 mV | 598.86 mV (fast) | extracted, lazref_core.toml |
+| function_typical, untrimmed V_REF at code 16 | 570 to 630 mV | 599.34 mV | tt | extracted |
+| function, untrimmed V_REF at code 16 | 570 to 630 mV | 599.34 mV | 598.86 mV (fast) | extracted |
+| vref, trimmed V_REF at 27 C | 598.2 to 601.8 mV | 599.32 mV | 599.06 mV (fast) | extracted |
+| vref_mismatch, 20 samples at tt | 598.2 to 601.8 mV | 598.97 to 600.95 mV | | extracted |
+| tc, box method, -40 to 125 C | at most 25 ppm/C | 6.78 ppm/C | 11.98 ppm/C (slow) | extracted |
+| tc_mismatch, 20 samples at tt | at most 60 ppm/C | 9.8 to 107.1 ppm/C, **missed** by sample 1 | | extracted |
+| tc_stretch (stretch) | at most 10 ppm/C | 6.78 ppm/C | | extracted |
+| noise_1k into 10 pF | at most 500 nV/rtHz | 244.0 nV/rtHz | 244.0 nV/rtHz (tt) | extracted, .noise |
+| noise_1k_schematic into 10 pF | at most 500 nV/rtHz | 244.0 nV/rtHz | 244.0 nV/rtHz (tt) | schematic, .noise |
+| noise_integrated, 10 Hz to 100 kHz (stretch) | at most 150 uVrms | 84.6 uVrms | 84.6 uVrms (tt) | extracted, .noise |
+| psrr_1k | at least 45 dB | 75.4 dB | 71.9 dB (slow) | extracted |
+| supply_current | at most 50 uA | 23.6 uA | | extracted |
+| startup, 1% after a 10 us ramp | at most 200 us | 117.8 to 119.6 us | 156.0 us (slow, 125 C) | extracted |
+| startup_idle | at most 50 nA | 23.1 nA | 26.2 nA (fast) | extracted |
+| stability_a0, phase margin | at least 45 deg | 88.1 deg | 83.5 deg (slow) | extracted |
+| stability_a1, phase margin | at least 45 deg | 79.5 deg | 77.1 deg (slow) | extracted |
+| stability_a2, phase margin | at least 45 deg | 117.3 deg | 116.9 deg (fast) | extracted |
 | model, trim_logic, flow rows | | not built yet | | |
 
+The project's own rows are given in the next table, from the same run.
+
+| row | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| startup_overshoot, peak above final | at most 5% | 0.003 to 0.081% | 0.131% (fast, 125 C) | extracted |
+| startup_offset, adverse A0 and release offsets | at most 200 us | 117.6 to 118.8 us | 155.0 us (slow, 125 C) | extracted |
+| startup_offset_overshoot | at most 5% | 0.004 to 0.109% | 0.186% (fast, 125 C) | extracted |
+| code_step, 0.1% after code 16 to 15 | at most 10 ms | 2.22 ms | | extracted |
+| amp_margin, least output margin of A0 to A2 | at least 50 mV | 441.2 mV | 132.8 mV (slow) | extracted |
+| stability_a1_cold_high, A1 at 1.98 V and -40 C | at least 45 deg | | 48.2 deg (fast) | extracted |
+
 The startup rows run at -40, 27 and 125 C at every corner, and the tt column
-gives the range of the three. The rows not yet met or not yet built are
-listed in `signoff/pending` with their reasons. The whole run took 9 minutes
-on 8 cores.
+gives the range of the three. The drawn core has zero DRC errors in the
+KLayout and Magic decks and matches its schematic in LVS
+(`signoff/lazref_core.toml` ends SIGNOFF PASS). Both planted faults are
+caught: the layout fault by LVS, the circuit fault by startup_overshoot.
+tc_mismatch is missed by one sample of 20 and stands in `signoff/pending`
+with its figure and the attempts made, as do the rows of the model and the
+trim logic, which are not built yet.
 
 ## 3. Set-up
 
