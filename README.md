@@ -31,6 +31,12 @@ The signal flow is shown below.
                     A0: b,a→vg  A1: e,c→vn  A2: f,a→vf   taps, vcas, loop caps
 ```
 
+At power-up the start-up circuit pulls vg down until the drop across R0
+shows that Q1 conducts. It holds vl, and vref through the closed bypass, at
+vss until an RC delay after that release, so the output leg's surplus never
+reaches C_F. C_F then charges through R_L with R_F bypassed, and the bypass
+opens at least 160 us later, once V_REF has settled.
+
 ## 2. Results
 
 The table below gives each row with its figure from the whole sign-off run
@@ -172,7 +178,12 @@ gives their figures with 25 pF to vdd, as a follower (schematic).
 | input capacitance | 1.82 pF | 1.95 pF | 1.82 pF |
 | supply current | 2.39 uA | 2.37 uA | 2.40 uA |
 
-The offset deck gives a sigma of 0.34 mV over 20 samples at tt.
+The offset deck gives a sigma of 0.34 mV over 20 samples at tt. In the
+whole circuit the function bench copies each amplifier into a follower at
+its own operating point (bias, supply, temperature and input common mode)
+and reads the range of output levels over which it keeps 80 dB. The
+distance of each output to the nearer edge of that range is the amp_margin
+row.
 
 ## 7. Drawn core
 
