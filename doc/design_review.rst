@@ -230,7 +230,7 @@ bench and the datasheet are built.
      - The share of each mismatch group was measured and the largest terms
        were cut (design notes).
      - tc_mismatch row; `make mismatch-shares` and `make mismatch`.
-       Missed: sigma 27.7 ppm/C over 200 schematic samples, worst of the row's 20 samples 107.1 ppm/C on the extracted core; in the pending list with seven recorded attempts.
+       Missed: sigma 22.8 ppm/C over 200 samples on the extracted core (27.7 on the schematic), worst of the row's 20 samples 107.1 ppm/C on the extracted core; in the pending list with seven recorded attempts.
    * - 16
      - The model had no term for A0's input error.
      - serious
@@ -263,7 +263,7 @@ bench and the datasheet are built.
        range.
      - minor
      - The spread of the mid-code reading is measured over 200 samples.
-     - `make mismatch`. Mid-code reading 598.2 mV mean, 11.8 mV sigma, 1 of 200 schematic samples (0.5%) outside the trim range; not run on the extracted core.
+     - `make mismatch`. Mid-code reading 600.1 mV mean, 11.65 mV sigma, 1 of 200 samples (0.5%) outside the trim range on the extracted core (598.2 mV, 11.8 mV and 0.5% on the schematic).
    * - 21
      - The CPU budget for the extracted core was a guess.
      - minor

@@ -230,7 +230,7 @@ results are recorded in the design notes with the run that made them.
 | target | what it runs | record |
 |---|---|---|
 | `make crossings` | function, stability and startup at six crossings of process, supply, temperature and passives, extracted core | design notes, section 2 |
-| `make mismatch` | tc at tt over 200 mismatch samples, with the spread of the mid-code reading | design notes 1.29 |
+| `make mismatch` | tc at tt over 200 mismatch samples, with the spread of the mid-code reading, extracted core | design notes 1.29 |
 | `make mismatch-shares` | tc at tt over 20 samples with mismatch in one device group at a time (schematic) | design notes 1.29 |
 | `make startup-mismatch` | start-up at -40 C over 20 samples with A0's offset in both signs | design notes 1.32 |
 
