@@ -1,0 +1,421 @@
+# =============================================================================
+# model.py      Block runs and parameter fits for the real-number model
+# =============================================================================
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lazref import bench, measure
+from lazref.bench import BenchError
+
+ROOT         = Path(__file__).resolve().parent.parent
+MODEL_SOURCE = ROOT / "model" / "lazref_model.sv"
+MODEL_BENCH  = ROOT / "model" / "lazref_model_tb.sv"
+
+TEMP_NOMINAL = 27.0
+TEMP_LOW     = -40.0
+TEMP_HIGH    = 125.0
+TEMP_STEP    = 5.0
+TEMPS        = np.arange(TEMP_LOW, TEMP_HIGH + TEMP_STEP / 2, TEMP_STEP)
+KELVIN       = 273.15
+
+PNP_CELL     = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+GRID_CURRENTS = np.geomspace(0.05e-6, 5e-6, 13)
+CURRENT_REFERENCE = 1e-6
+
+# Servo gains of the block runs, in V/A. A mirror of about 50 uS then holds
+# its target current within 0.2%, and an amplifier's output current is held
+# at zero within a few pA.
+MIRROR_SERVO = 1e7
+AMPLIFIER_SERVO = 1e8
+SUPPLY_STEP = 0.05
+FILTER_DROP = 0.01
+LOAD_CODE = 16
+
+CORE_PORTS = ["vdd", "vss", "vg", "vcas", "vn", "vf", "a", "r0_top", "r0_bottom",
+              "c", "d", "e", "f", "a_tap", "b_tap", "vl"]
+DIVIDER_PORTS = ["vdd", "vss", "vg", "vcas", "vn", "vf", "c", "d", "e", "f",
+                 "c_tap", "e_tap", "f_tap"]
+DEVICE_CELL = re.compile(r"\bsky130_fd_pr__(\w+)", re.IGNORECASE)
+
+
+# =============================================================================
+# Netlist pieces
+# =============================================================================
+
+def device_copy(text, subckt, new_name, kinds):
+    """Copy of a subcircuit that keeps only the kit devices whose cell name
+    starts with one of kinds (e.g. "res_xhigh_po", "pfet"), under new_name
+    with the same ports."""
+    lines = bench.joined_lines(text)
+    start = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", subckt.lower()]), None)
+    if start is None:
+        raise BenchError(f"no subcircuit {subckt} in the netlist")
+    out = [" ".join([".subckt", new_name] + lines[start].split()[2:])]
+    kept = 0
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if fields and fields[0].lower().startswith(".ends"):
+            break
+        if fields and fields[0].lower() == ".subckt":
+            raise BenchError(f"subcircuit {subckt} has no .ends")
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        match = DEVICE_CELL.search(line)
+        if match and match.group(1).lower().startswith(tuple(kinds)):
+            out.append(line)
+            kept += 1
+    else:
+        raise BenchError(f"subcircuit {subckt} has no .ends")
+    if kept == 0:
+        raise BenchError(f"no {', '.join(kinds)} device in {subckt}")
+    out.append(f".ends {new_name}")
+    return "\n".join(out) + "\n"
+
+
+def polynomial(values, temps=TEMPS, degree=3):
+    """Coefficients, lowest first, of a polynomial in (T - 27 C)."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != np.shape(temps) or not np.all(np.isfinite(values)):
+        raise BenchError("polynomial fit needs one finite value per temperature")
+    return np.polynomial.polynomial.polyfit(np.asarray(temps) - TEMP_NOMINAL, values, degree)
+
+
+def temper_expression(coefficients):
+    """ngspice expression of a polynomial in (temper - 27)."""
+    terms = [f"{coefficients[0]:.12g}"]
+    for power, value in enumerate(coefficients[1:], start=1):
+        terms.append(f"({value:.12g})*pwr(temper-{TEMP_NOMINAL:g},{power})")
+    return "+".join(terms)
+
+
+# Newton stops within reltol of each node voltage, which at the default of
+# 1e-3 leaves the first points of a temperature sweep up to 80 uV off.
+BLOCK_OPTIONS = ".options reltol=1e-7 vntol=1e-10 abstol=1e-15"
+
+
+def run_block(corner, name, body, control):
+    deck = "\n".join([f"Lazref model block run {name}", f".include {corner.header}",
+                      f".include {corner.netlist}", body, BLOCK_OPTIONS, ".control", "set num_threads=1", "set noaskquit",
+                      "set wr_singlescale", "set wr_vecnames", control, "quit",
+                      ".endc", ".end", ""])
+    bench.run_spice(deck, corner.workdir, name)
+    data = measure.read_wrdata(corner.workdir / f"{name}.txt")
+    sweep = data.get("temp-sweep")
+    if sweep is None or len(sweep) != len(TEMPS) or not np.allclose(sweep, TEMPS):
+        raise BenchError(f"{name}: temperature sweep incomplete")
+    return data
+
+
+def temperature_sweep(name, vectors):
+    return "\n".join([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}",
+                      f"wrdata {name}.txt {' '.join(vectors)}"])
+
+
+# =============================================================================
+# PNP laws
+# =============================================================================
+
+def law_basis(temps):
+    kelvin = np.asarray(temps, dtype=float) + KELVIN
+    x = kelvin / (TEMP_NOMINAL + KELVIN)
+    vt = bench.BOLTZMANN_OVER_Q * kelvin
+    return x, vt, [1.0 - x, x, -vt * np.log(x), (x - 1.0) ** 2]
+
+
+def fit_grid_law(temps, currents, vbe):
+    """V_EB over a grid of temperature and current:
+    VG (1 - x) + VR x - ETA V_T ln x + C2 (x - 1)^2 + N V_T ln(I / 1 uA)."""
+    temps = np.asarray(temps, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    vbe = np.asarray(vbe, dtype=float)
+    if vbe.shape != (len(temps), len(currents)):
+        raise BenchError("PNP grid has the wrong shape")
+    grid_temps, grid_currents = np.meshgrid(temps, currents, indexing="ij")
+    _, vt, basis = law_basis(grid_temps)
+    columns = basis + [vt * np.log(grid_currents / CURRENT_REFERENCE)]
+    matrix = np.stack([column.ravel() for column in columns], axis=1)
+    solution, *_ = np.linalg.lstsq(matrix, vbe.ravel(), rcond=None)
+    residual = vbe.ravel() - matrix @ solution
+    names = ["VG", "VR", "ETA", "C2", "N"]
+    return dict(zip(names, solution)), float(np.max(np.abs(residual)))
+
+
+def fit_trajectory_law(temps, vbe):
+    """V_EB along one current trajectory: VG, VR, ETA and C2."""
+    _, _, basis = law_basis(temps)
+    matrix = np.stack(basis, axis=1)
+    solution, *_ = np.linalg.lstsq(matrix, np.asarray(vbe, dtype=float), rcond=None)
+    residual = np.asarray(vbe) - matrix @ solution
+    return dict(zip(["VG", "VR", "ETA", "C2"], solution)), float(np.max(np.abs(residual)))
+
+
+def pnp_grid(corner):
+    body = []
+    for index, current in enumerate(GRID_CURRENTS):
+        body.append(f"ie{index} 0 e{index} dc {current:.6g}")
+        body.append(f"xq{index} 0 0 e{index} {PNP_CELL}")
+    data = run_block(corner, "pnp_grid", "\n".join(body),
+                     temperature_sweep("pnp_grid", [f"v(e{index})"
+                                                    for index in range(len(GRID_CURRENTS))]))
+    vbe = np.stack([data[f"v(e{index})"] for index in range(len(GRID_CURRENTS))], axis=1)
+    return fit_grid_law(TEMPS, GRID_CURRENTS, vbe)
+
+
+def pnp_trajectories(corner, trajectories):
+    """V_EB of one unit along each named current trajectory (quadratic
+    coefficients in T - 27 C, lowest first)."""
+    body = []
+    for name, coefficients in trajectories.items():
+        body.append(f"b{name} 0 e_{name} i={temper_expression(coefficients)}")
+        body.append(f"xq{name} 0 0 e_{name} {PNP_CELL}")
+    data = run_block(corner, "pnp_core", "\n".join(body),
+                     temperature_sweep("pnp_core", [f"v(e_{name})" for name in trajectories]))
+    return {name: data[f"v(e_{name})"] for name in trajectories}
+
+
+# =============================================================================
+# Resistors, mirrors and amplifiers
+# =============================================================================
+
+@dataclass
+class Operating:
+    """Node voltages and branch currents of the core against TEMPS."""
+    v_a:   np.ndarray
+    v_b:   np.ndarray
+    v_c:   np.ndarray
+    v_d:   np.ndarray
+    v_e:   np.ndarray
+    v_f:   np.ndarray
+    v_q0:  np.ndarray
+    v_ref: np.ndarray
+    i_ref: np.ndarray
+    i_q0:  np.ndarray
+    i_q1:  np.ndarray
+    i_q2:  np.ndarray
+    i_m4:  np.ndarray
+    i_m7:  np.ndarray
+
+
+def voltage_source(name, node, values):
+    return (f"b{name} {node}_drive 0 v={temper_expression(polynomial(values))}\n"
+            f"vm{name} {node}_drive {node} 0")
+
+
+def resistor_run(corner, point):
+    text = corner.netlist.read_text()
+    cells = (device_copy(text, "lazref_core", "lazref_core_resistors", ["res_"])
+             + device_copy(text, "lazref_divider", "lazref_divider_resistors", ["res_"])
+             + device_copy(text, "lazref_trim", "lazref_trim_resistors", ["res_"]))
+    netlist = corner.workdir / "resistor_cells.spice"
+    netlist.write_text(cells)
+    nodes = {"a": point.v_a, "r0_top": point.v_b, "r0_bottom": point.v_q0, "c": point.v_c,
+             "d": point.v_d, "e": point.v_e, "f": point.v_f, "vl": point.v_ref,
+             "dc": point.v_c, "dd": point.v_d, "de": point.v_e, "df": point.v_f,
+             "fl": point.v_ref, "fref": point.v_ref - FILTER_DROP}
+    body = [f".include {netlist}"]
+    body += [voltage_source(node, node, values) for node, values in nodes.items()]
+    body.append("xres 0 0 0 0 0 0 a r0_top r0_bottom c d e f a_tap b_tap vl "
+                "lazref_core_resistors")
+    body.append("xdiv 0 0 0 0 0 0 dc dd de df c_tap e_tap f_tap lazref_divider_resistors")
+    body.append("xfilter 0 0 0 0 fl 0 0 0 0 0 0 0 fref lazref_trim_resistors")
+    vectors = ([f"i(vm{node})" for node in nodes] + [f"v({node})" for node in nodes]
+               + ["v(a_tap)"])
+    data = run_block(corner, "resistors", "\n".join(body),
+                     temperature_sweep("resistors", vectors))
+    current = {node: data[f"i(vm{node})"] for node in nodes}
+    v = {node: data[f"v({node})"] for node in nodes}
+
+    # each port current is the sum of the resistors that meet there
+    values = {
+        "R0": (v["r0_bottom"] - v["r0_top"]) / current["r0_bottom"],
+        "R3": (v["c"] - v["a"]) / current["c"],
+        "R4": (v["d"] - v["r0_top"]) / current["d"],
+        "R5": (v["e"] - v["f"]) / current["e"],
+        "RL": v["vl"] / current["vl"],
+        "RD": v["de"] / current["de"],
+        "R1": v["a"] / (current["a"] + current["c"]),
+        "R2": v["r0_top"] / (current["r0_top"] + current["d"] + current["r0_bottom"]),
+        "RF": (v["fl"] - v["fref"]) / current["fl"],
+    }
+    return values, data["v(a_tap)"] / v["a"]
+
+
+def fit_drift(temps, values):
+    """Value at 27 C and first-order drift per kelvin, with the worst
+    relative residual."""
+    slope, intercept = np.polyfit(np.asarray(temps) - TEMP_NOMINAL, values, 1)
+    fitted = intercept + slope * (np.asarray(temps) - TEMP_NOMINAL)
+    return intercept, slope / intercept, float(np.max(np.abs(values / fitted - 1.0)))
+
+
+def fit_leakage(temps, values, scales=np.arange(2.0, 60.0, 0.25)):
+    """Leakage FLAT + HOT exp((T - 125 C) / SCALE), least squares over a
+    grid of SCALE, with the worst residual."""
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if temps.shape != values.shape or len(temps) < 4 or not np.all(np.isfinite(values)):
+        raise BenchError("leakage fit needs one finite value per temperature")
+    best = None
+    for scale in scales:
+        matrix = np.stack([np.ones_like(temps), np.exp((temps - TEMP_HIGH) / scale)], axis=1)
+        solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+        residual = float(np.max(np.abs(values - matrix @ solution)))
+        if best is None or residual < best[3]:
+            best = (solution[0], solution[1], scale, residual)
+    return best
+
+
+def mirror_run(corner, point, supply):
+    """Gate voltages of the core, injection and M7 mirrors at their currents,
+    and the output leg and trim units in units of the M0 current."""
+    text = corner.netlist.read_text()
+    netlist = corner.workdir / "mirror_cells.spice"
+    netlist.write_text(device_copy(text, "lazref_core", "lazref_core_mirrors",
+                                   ["pfet", "nfet"]))
+    start = supply - 1.0
+    codes = [0, 1, 2, 4, 8, 16]
+    body = [f".include {netlist}", f"vsupply vdd 0 dc {supply:.6g}"]
+    for node, values in [("a", point.v_a), ("r0_top", point.v_b), ("c", point.v_c),
+                         ("d", point.v_d), ("e", point.v_e), ("f", point.v_f),
+                         ("vl", point.v_ref), ("dc", point.v_c), ("dd", point.v_d),
+                         ("de", point.v_e), ("df", point.v_f)]:
+        body.append(voltage_source(node, node, values))
+
+    # each gate follows the current of its leg to the target
+    for gate, node, target in [("vg", "a", point.i_ref), ("vn", "e", point.i_m4),
+                               ("vf", "f", point.i_m7)]:
+        body.append(f"bservo_{gate} {gate} 0 v={start:.4g}-{MIRROR_SERVO:g}*"
+                    f"(i(vm{node})+({temper_expression(polynomial(target))}))")
+
+    # Ammeters in the gate nets give the current that each amplifier must
+    # supply at DC, the junction leakage of the gates' neighbours.
+    for gate in ("vg", "vn", "vf"):
+        for part in ("core", "div"):
+            body.append(f"vm{gate}_{part} {gate} {gate}_{part} 0")
+    body.append("vmvg_trim vg vg_trim 0")
+    body.append("xcore vdd 0 vg_core vcas vn_core vf_core a r0_top 0 c d e f 0 0 vl "
+                "lazref_core_mirrors")
+    body.append("xdiv vdd 0 vg_div vcas vn_div vf_div dc dd de df dct det dft lazref_divider")
+    # The code 0 copy drives vref on its own, so its two ports give the
+    # leakage of the trim leaf into vl and into vref.
+    for code in codes:
+        bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5))
+        body.append(voltage_source(f"u{code}", f"vl{code}", point.v_ref))
+        output = f"vl{code}" if code else "vref0"
+        gate = "vg_trim" if code == LOAD_CODE else "vg"
+        body.append(f"xtrim{code} vdd 0 {gate} vcas vl{code} 0 0 {bits} {output} lazref_trim")
+    body.append(voltage_source("w0", "vref0", point.v_ref))
+    ammeters = ["vmvg_core", "vmvg_div", "vmvg_trim", "vmvn_core", "vmvn_div", "vmvf_core",
+                "vmvf_div"]
+    vectors = (["v(vg)", "v(vn)", "v(vf)", "i(vma)", "i(vmr0_top)", "i(vmvl)", "i(vmw0)"]
+               + [f"i(vmu{code})" for code in codes] + [f"i({name})" for name in ammeters])
+    data = run_block(corner, f"mirrors_{supply:.3f}".replace(".", "p"), "\n".join(body),
+                     temperature_sweep(f"mirrors_{supply:.3f}".replace(".", "p"), vectors))
+
+    leg = -data["i(vma)"]
+    result = {"vg": data["v(vg)"], "vn": data["v(vn)"], "vf": data["v(vf)"],
+              "leg": leg, "m1": -data["i(vmr0_top)"] / leg, "m8": -data["i(vmvl)"] / leg,
+              "leak_vl": -data["i(vmu0)"], "leak_vref": -data["i(vmw0)"]}
+    for gate in ("vg", "vn", "vf"):
+        result[f"load_{gate}"] = sum(data[f"i({name})"] for name in ammeters
+                                     if name.startswith(f"vm{gate}_"))
+    for code in codes[1:]:
+        result[f"unit{code}"] = (data["i(vmu0)"] - data[f"i(vmu{code})"]) / leg
+    return result
+
+
+def leakage_expression(values):
+    flat, hot, scale, _ = fit_leakage(TEMPS, values)
+    return f"{flat:.6g}+({hot:.6g})*exp((temper-{TEMP_HIGH:g})/{scale:.6g})"
+
+
+def amplifier_run(corner, point, gates, tap, supply, name):
+    """Input error of A0, A1 and A2 (inp - inn) at their tap common modes and
+    output voltages, each supplying the DC load of its gate net."""
+    cases = {
+        "a0": (point.v_a * tap, gates["vg"], True, gates["load_vg"]),
+        "a1": (point.v_c * tap, gates["vn"], False, gates["load_vn"]),
+        "a2": (point.v_a * tap, gates["vf"], False, gates["load_vf"]),
+    }
+    body = [f"vsupply vdd 0 dc {supply:.6g}",
+            voltage_source("bias", "bias", gates["vg"])]
+    for amp, (common, output, own_bias, load) in cases.items():
+        body.append(voltage_source(f"cm_{amp}", f"inn_{amp}", common))
+        body.append(voltage_source(f"out_{amp}", f"out_{amp}", output))
+        body.append(f"bin_{amp} inp_{amp} inn_{amp} v={AMPLIFIER_SERVO:g}*"
+                    f"(i(vmout_{amp})+{leakage_expression(load)})")
+        bias = f"out_{amp}" if own_bias else "bias"
+        body.append(f"x{amp} vdd 0 inp_{amp} inn_{amp} out_{amp} {bias} lazref_ota")
+    control = "\n".join([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}"]
+                        + [f"let error_{amp} = v(inp_{amp}) - v(inn_{amp})" for amp in cases]
+                        + [f"wrdata {name}.txt " + " ".join(f"error_{amp}" for amp in cases)])
+    data = run_block(corner, name, "\n".join(body), control)
+    return {amp: data[f"error_{amp}"] for amp in cases}
+
+
+# =============================================================================
+# Model runs in Icarus
+# =============================================================================
+
+POINT_FIELDS = ["vdd", "temp", "code", "vref", "i_ref", "v_a", "v_b", "v_c", "v_d", "v_e",
+                "v_f", "i_q0", "i_q1", "i_q2", "i_m4"]
+
+
+def parameter_text(parameters):
+    entries = ", ".join(f".{name}({value:.12g})" for name, value in parameters.items())
+    return f"`define LAZREF_MODEL_PARAMETERS {entries}\n"
+
+
+def compile_model(workdir, parameters, name="model"):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found on PATH")
+    workdir = Path(workdir)
+    header = workdir / f"{name}_parameters.svh"
+    header.write_text(parameter_text(parameters))
+    image = workdir / f"{name}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(header),
+                             str(MODEL_SOURCE), str(MODEL_BENCH)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog failed on the model:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def run_model(workdir, image, arguments, name):
+    result = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=workdir,
+                            capture_output=True, text=True)
+    (Path(workdir) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "model done" not in result.stdout:
+        raise BenchError(f"model run {name} failed:\n{result.stdout[-2000:]}{result.stderr}")
+    return result.stdout
+
+
+def model_points(workdir, image, points, name="model_points"):
+    """Model V_REF and operating point at each (vdd, temp, code)."""
+    path = Path(workdir) / f"{name}.txt"
+    path.write_text("".join(f"{vdd:.6f} {temp:.6f} {code:d}\n" for vdd, temp, code in points))
+    text = run_model(workdir, image, [f"+points={path.name}"], name)
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("point"):
+            continue
+        fields = line.split()[1:]
+        try:
+            row = [float(value) for value in fields]
+        except ValueError:
+            raise BenchError(f"unparsed model line: {line!r}") from None
+        if len(row) != len(POINT_FIELDS) or not all(np.isfinite(row)):
+            raise BenchError(f"model gave a value that is not finite: {line!r}")
+        rows.append(row)
+    if len(rows) != len(points):
+        raise BenchError(f"model gave {len(rows)} points for {len(points)}")
+    table = np.array(rows)
+    return {field: table[:, index] for index, field in enumerate(POINT_FIELDS)}
