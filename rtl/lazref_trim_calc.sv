@@ -18,8 +18,11 @@ module lazref_trim_calc (
     // Constants
     // -------------------------------------------------------------------------
 
+    // LIMIT is 0.20% of TARGET. The trim units' own error (+-0.08%) must
+    // still fit inside the specification's +-0.3% after a passing reading,
+    // and at 0.25% a reading of 57,000 could end at 598.02 mV.
     localparam logic [24:0] TARGET     = 25'd18_000_000;
-    localparam logic [24:0] LIMIT      = 25'd45_000;
+    localparam logic [24:0] LIMIT      = 25'd36_000;
     localparam logic [8:0]  BASE       = 9'd284;
     localparam logic [4:0]  MID_CODE   = 5'd16;
     localparam logic [4:0]  LAST_CODE  = 5'd31;

@@ -16,7 +16,7 @@ from lazref import trim  # noqa: E402
 from lazref.trim import TrimError, TrimResult  # noqa: E402
 
 TARGET   = 18_000_000
-LIMIT    = 45_000
+LIMIT    = 36_000
 BASE     = 284
 MID_CODE = 16
 
@@ -39,7 +39,9 @@ def reference(reading, parity):
 
 def test_reference_known_answers():
     assert reference(60000, 1) == TrimResult(16, 1, 0)
-    assert reference(57000, 1) == TrimResult(31, 1, 0)
+    assert reference(57029, trim.even_parity(57029)) == TrimResult(31, 1, 0)
+    assert reference(57028, trim.even_parity(57028)) == TrimResult(16, 0, 1)
+    assert reference(57000, 1) == TrimResult(16, 0, 1)
     assert reference(57600, 0) == TrimResult(28, 1, 0)
     assert reference(56999, 1) == TrimResult(16, 0, 1)
     assert reference(60000, 0) == TrimResult(16, 0, 1)
@@ -51,7 +53,7 @@ def test_reference_known_answers():
 
 @pytest.mark.parametrize("reading_mv, code", [
     (600.00, 16),
-    (570.00, 31),
+    (570.29, 31),
     (634.00, 0),
 ])
 def test_known_answer(reading_mv, code, tmp_path):
@@ -74,18 +76,22 @@ def test_code_step(reading_mv, code, tmp_path):
 # Residual limit and parity
 # -----------------------------------------------------------------------------
 
+# A residual of 36,000 (0.20%) passes readings from 570.29 to 635.07 mV.
 @pytest.mark.parametrize("reading_mv, expected", [
     (0.00,   TrimResult(16, 0, 1)),
     (655.35, TrimResult(16, 0, 1)),
     (569.99, TrimResult(16, 0, 1)),
-    (635.38, TrimResult(0, 1, 0)),
-    (635.39, TrimResult(16, 0, 1)),
+    (570.00, TrimResult(16, 0, 1)),
+    (570.28, TrimResult(16, 0, 1)),
+    (570.29, TrimResult(31, 1, 0)),
+    (635.07, TrimResult(0, 1, 0)),
+    (635.08, TrimResult(16, 0, 1)),
 ])
 def test_residual_limit(reading_mv, expected, tmp_path):
     assert trim.trim_code(reading_mv, tmp_path) == expected
 
 
-@pytest.mark.parametrize("reading", [60000, 57000])
+@pytest.mark.parametrize("reading", [60000, 57029])
 def test_wrong_parity(reading, tmp_path):
     parity = trim.even_parity(reading)
     good = trim.trim_code_raw(reading, parity, tmp_path / "good")
