@@ -27,8 +27,8 @@ export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan and repair
 # -----------------------------------------------------------------------------
 
-export CORE_UTILIZATION  = 40
-export PLACE_DENSITY     = 0.60
-export TNS_END_PERCENT   = 100
-export HOLD_SLACK_MARGIN = 0.1
+export CORE_UTILIZATION   = 40
+export PLACE_DENSITY      = 0.60
+export TNS_END_PERCENT    = 100
+export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1

@@ -23,6 +23,7 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
 set data_inputs [delete_from_list [all_inputs] [get_ports clk]]
 
+# The tester holds its inputs for at least 1 ns after the clock edge.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_input_delay  -max [expr 0.2 * $clock_period] -clock clk $data_inputs
 set_input_delay  -min 1.0                        -clock clk $data_inputs
