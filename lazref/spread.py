@@ -76,9 +76,10 @@ def finite(text, where):
     return value
 
 
-def read_log(path):
-    """Figures printed in one sample's command log, whether the bench
-    stopped on an error, and whether the trim logic refused the reading."""
+def read_log(path, names=FIGURES):
+    """Figures of the given names printed in one sample's command log,
+    whether the bench stopped on an error, and whether the trim logic
+    refused the reading."""
     path = Path(path)
     if not path.is_file():
         return {}, True, False
@@ -86,7 +87,7 @@ def read_log(path):
     text = path.read_text()
     for number, line in enumerate(text.splitlines(), start=1):
         match = FIGURE_LINE.match(line.strip())
-        if match is not None and match.group(1) in FIGURES:
+        if match is not None and match.group(1) in names:
             figures[match.group(1)] = finite(match.group(2), f"{path}:{number}")
     stopped = any(line.startswith("error:") for line in text.splitlines())
     return figures, stopped, REFUSED in text
