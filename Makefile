@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all typical layout extract plot test signoff crossings startup-mismatch mismatch mismatch-shares pending clean
+.PHONY: all typical layout extract plot test signoff crossings trim startup-mismatch mismatch mismatch-shares pending clean
 
 all: test
 
@@ -48,6 +48,25 @@ signoff: extract
 crossings: extract
 	$(SIGNOFF) sim sweeps/crossings.toml function stability startup \
 		--out build/signoff/crossings
+
+# production trim of one die at 27 C: V_REF read at code 16, the code from
+# the trim RTL in Icarus, the code moved onto the running die's pins, and
+# V_REF read again 10 ms later. CORNER is tt, slow or fast. SAMPLE=0 is the
+# die without mismatch. SAMPLE=k is mismatch sample k of signoff's fixed
+# draw (seed k, the same die as sample k of the 20-sample rows); signoff
+# runs two samples or more, so samples 1 to k (at least 2) are simulated
+# and die k alone is judged. Exits non-zero when the trim logic raises fail,
+# V_REF misses 600 mV +-0.3% after the wait, or a run cannot be read.
+CORNER   ?= tt
+SAMPLE   ?= 0
+TRIM_OUT := build/trim/$(CORNER)_sample_$(SAMPLE)
+
+trim: extract
+	-$(SIGNOFF) sim sweeps/trim.toml \
+		$(if $(filter 0,$(SAMPLE)),trim --samples 0 -j 1,trim_mismatch \
+		--samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) -j 2) \
+		--corner $(CORNER) --out $(TRIM_OUT)
+	$(PYTHON) -m lazref.production $(TRIM_OUT) --sample $(SAMPLE)
 
 pending:
 	@cat signoff/pending
