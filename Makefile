@@ -51,12 +51,13 @@ crossings: extract
 
 # production trim of one die at 27 C: V_REF read at code 16, the code from
 # the trim RTL in Icarus, the code moved onto the running die's pins, and
-# V_REF read again 10 ms later. CORNER is tt, slow or fast. SAMPLE=0 is the
-# die without mismatch. SAMPLE=k is mismatch sample k of signoff's fixed
-# draw (seed k, the same die as sample k of the 20-sample rows); signoff
-# runs two samples or more, so samples 1 to k (at least 2) are simulated
-# and die k alone is judged. Exits non-zero when the trim logic raises fail,
-# V_REF misses 600 mV +-0.3% after the wait, or a run cannot be read.
+# V_REF read again after the 10 ms wait. CORNER is tt, slow or fast.
+# SAMPLE=0 is the die without mismatch. SAMPLE=k is mismatch sample k of
+# signoff's fixed draw (seed k), the same die as sample k of the project's
+# mismatch rows. signoff runs no single sample (--samples takes 0, or 2 and
+# more), so samples 1 to k, at least two, are simulated and die k alone is
+# judged. Exits non-zero when the trim logic raises fail, when V_REF after
+# the wait lies outside 600 mV +-0.3%, or when the die's log can't be read.
 CORNER   ?= tt
 SAMPLE   ?= 0
 TRIM_OUT := build/trim/$(CORNER)_sample_$(SAMPLE)
