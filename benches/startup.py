@@ -51,8 +51,8 @@ def main(argv=None):
                                      top=top, extra_ports=ports, netlist=netlist,
                                      extra_body=sources)
     data, _ = bench.transient(corner, bench.CODE_MID, corner.temp, STOP_US, "ramp",
-                              top=top, extra_ports=ports, netlist=netlist,
-                              extra_body=sources)
+                              vectors=["v(vdd)"], top=top, extra_ports=ports,
+                              netlist=netlist, extra_body=sources)
 
     drop = data["core_drop"][-1]
     bench.check_core_running(drop, corner.temp, "end of ramp")

@@ -132,6 +132,10 @@ def main():
     for temp, drop in zip(temps, drops):
         bench.check_core_running(drop, temp, f"sweep at {temp:g} C")
 
+    # measured curve, for the datasheet plots
+    np.savetxt(corner.workdir / "curve.txt", np.column_stack((temps, vref)),
+               fmt="%.9g", header="temp vref", comments="")
+
     for temp, value in zip(temps, vref):
         if temp % 5 != 0:
             continue
