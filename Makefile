@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all typical layout extract plot test signoff crossings startup-mismatch mismatch mismatch-shares pending clean
+.PHONY: all typical layout extract plot plots test signoff crossings startup-mismatch mismatch mismatch-shares pending clean
 
 all: test
 
@@ -30,6 +30,12 @@ extract: layout
 # picture of the drawn core for the documents
 plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/lazref_core.gds doc/lazref_core_layout.png
+
+# datasheet plots of the whole circuit, from signoff sim runs on the extracted
+# core into build/plots; the PNGs under doc/ are committed
+PLOT_JOBS ?= 2
+plots: extract
+	$(PYTHON) -m lazref.plots --out build/plots -j $(PLOT_JOBS)
 
 # measurement, trim and layout wiring tests, then every configuration whole
 test: extract
