@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lazref import bench, measure, mismatch, tempsweep, trim
@@ -44,6 +46,10 @@ def main():
     code = trimmed_code(corner)
 
     temps, vref, _ = tempsweep.vref_sweep(corner, code)
+
+    # measured curve, for the datasheet plots
+    np.savetxt(corner.workdir / "curve.txt", np.column_stack((temps, vref)),
+               fmt="%.9g", header="temp vref", comments="")
 
     for temp, value in zip(temps, vref):
         if temp % 5 != 0:
