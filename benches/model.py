@@ -18,6 +18,8 @@ from lazref.model import TEMPS, TEMP_NOMINAL
 # last pass gave. The second pass moves the result by under 10 uV.
 PASSES = 2
 CHECK_CODES = (0, 31)
+STARTUP_STOP_US = 400.0
+STARTUP_TOLERANCE = 0.01
 
 
 def at_nominal(values):
@@ -157,7 +159,24 @@ def fitted_parameters(corner):
         mirror, gates = mirror_parameters(corner, point)
         parameters.update(mirror)
         parameters.update(amplifier_parameters(corner, point, gates, parameters["TAP"]))
+
+    parameters.update(startup_parameters(corner, point, gates, parameters))
     return parameters
+
+
+def startup_parameters(corner, point, gates, parameters):
+    def at_corner(values):
+        return float(np.interp(corner.temp, TEMPS, values))
+
+    delay = model.hold_delay(corner, at_corner(gates["vg"]), at_corner(point.v_b),
+                             at_corner(point.v_q0))
+    capacitance = model.filter_capacitance(corner)
+    load = parameters["RL"] * (1.0 + parameters["RL_TC"] * (corner.temp - TEMP_NOMINAL))
+    tau = load * (capacitance + bench.LOAD_PF * 1e-12)
+    print(f"# start-up: hold falls {delay * 1e6:.2f} us after release, C_F "
+          f"{capacitance * 1e12:.2f} pF, R_L (C_F + load) {tau * 1e6:.2f} us")
+    return {"VDD_START": model.SUPPLY_SEEN * corner.vdd, "DELAY_US": delay * 1e6,
+            "TAU_US": tau * 1e6}
 
 
 # -----------------------------------------------------------------------------
@@ -185,6 +204,14 @@ def main():
     emit("max_error_mv", float(np.max(np.abs(error))))
     emit("mean_error_mv", float(np.mean(error)))
     emit("tc_model_ppm", measure.box_tc_ppm(temps, predicted["vref"]), "{:.3f}")
+
+    # start-up from a supply ramp, untrimmed as the start-up row is judged
+    final = model.model_points(corner.workdir, image,
+                               [(corner.vdd, corner.temp, bench.CODE_MID)], "model_final_point")
+    time, wave = model.model_ramp(corner.workdir, image, corner.vdd, corner.temp,
+                                  bench.CODE_MID, STARTUP_STOP_US)
+    emit("startup_settle_us",
+         measure.settling_time(time, wave, final["vref"][0], STARTUP_TOLERANCE) * 1e6, "{:.2f}")
 
     for check in CHECK_CODES:
         circuit, _ = bench.operating_point(corner, check, TEMP_NOMINAL, f"code_{check}")

@@ -338,6 +338,29 @@ def settling_time(t, v, final, tolerance, t_start=0.0):
     return float(entry - t_start)
 
 
+def falling_time(t, v, level):
+    """First time at which v falls through level from above, interpolated
+    between the samples around it.
+
+    ValueError is raised when v never lies above level before it falls, or
+    never falls below it."""
+    time = _real_array("t", t, minimum=2)
+    value = _real_array("v", v, minimum=2)
+    _same_length(("t", time), ("v", value))
+    _increasing("t", time)
+    level = _real_scalar("level", level)
+
+    above = np.flatnonzero(value > level)
+    if len(above) == 0:
+        raise ValueError(f"v never rises above {level}")
+    after = np.flatnonzero(value[above[0]:] <= level)
+    if len(after) == 0:
+        raise ValueError(f"v never falls to {level}")
+    index = above[0] + after[0]
+    fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
 def overshoot(t, v, final):
     """Highest sample of v above final, in percent of final, with its time.
 

@@ -361,6 +361,73 @@ def amplifier_run(corner, point, gates, tap, supply, name):
 
 
 # =============================================================================
+# Start-up
+# =============================================================================
+
+RAMP_US     = 10.0
+RELEASE_US  = 12.0
+STARTUP_STOP_US = 200.0
+SUPPLY_SEEN = 0.99
+FILTER_FREQUENCY = 1e3
+
+
+def hold_delay(corner, vg, v_b, v_q0):
+    """Hold timer of the start-up leaf alone: the time from the release of
+    vg (en falling) to the fall of hold, with the R0 drop appearing at the
+    end of a 10 us supply ramp and vg at its running value."""
+    drop = v_b - v_q0
+    body = "\n".join([
+        f"vsupply vdd 0 pwl(0 0 {RAMP_US:g}u {corner.vdd:.6g})",
+        f"vgate vg 0 pwl(0 0 {RAMP_US:g}u {vg:.6g})",
+        f"vtop top 0 pwl(0 0 {RAMP_US:g}u {v_b:.6g})",
+        f"vbottom bottom 0 pwl(0 0 {RAMP_US:g}u {v_b:.6g} {RELEASE_US:g}u {v_q0:.6g})",
+        "xstart vdd 0 vg top bottom byp hold lazref_startup",
+    ])
+    control = "\n".join([f"option temp={corner.temp:g}",
+                         f"tran 0.1u {STARTUP_STOP_US:g}u 0 0.2u",
+                         "wrdata startup_leaf.txt v(hold) v(xstart.en)"])
+    deck = "\n".join([f"Lazref model block run startup_leaf", f".include {corner.header}",
+                      f".include {corner.netlist}", body, ".control", "set num_threads=1",
+                      "set noaskquit", "set wr_singlescale", "set wr_vecnames", control,
+                      "quit", ".endc", ".end", ""])
+    bench.run_spice(deck, corner.workdir, "startup_leaf")
+    data = measure.read_wrdata(corner.workdir / "startup_leaf.txt")
+    if drop <= 0:
+        raise BenchError(f"no R0 drop at the operating point ({drop * 1e3:.2f} mV)")
+    release = measure.falling_time(data["time"], data["v(xstart.en)"], 0.5 * corner.vdd)
+    fall = measure.falling_time(data["time"], data["v(hold)"], 0.5 * corner.vdd)
+    if not RAMP_US * 1e-6 < release < fall:
+        raise BenchError(f"release at {release * 1e6:.2f} us and hold at {fall * 1e6:.2f} us "
+                         "out of order")
+    return fall - release
+
+
+def filter_capacitance(corner):
+    """C_F of the trim leaf, from the imaginary part of the vref port's
+    admittance with vl held and the bypass open."""
+    body = "\n".join([
+        f"vsupply vdd 0 dc {corner.vdd:.6g}",
+        "vl vl 0 dc 0.6",
+        "vout vref 0 dc 0.6 ac 1",
+        "xtrim vdd 0 vdd 0 vl 0 0 0 0 0 0 0 vref lazref_trim",
+    ])
+    control = "\n".join([f"option temp={corner.temp:g}",
+                         f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}",
+                         "let admittance = -i(vout)",
+                         "let susceptance = imag(admittance)",
+                         "echo RESULT susceptance $&susceptance"])
+    deck = "\n".join([f"Lazref model block run filter", f".include {corner.header}",
+                      f".include {corner.netlist}", body, ".control", "set num_threads=1",
+                      "set noaskquit", control, "quit", ".endc", ".end", ""])
+    log = bench.run_spice(deck, corner.workdir, "filter")
+    susceptance = bench.results(log, ["susceptance"], "filter")["susceptance"]
+    capacitance = susceptance / (2 * np.pi * FILTER_FREQUENCY)
+    if not 1e-12 < capacitance < 1e-9:
+        raise BenchError(f"filter capacitance {capacitance:.3g} F is not plausible")
+    return capacitance
+
+
+# =============================================================================
 # Model runs in Icarus
 # =============================================================================
 
@@ -419,3 +486,25 @@ def model_points(workdir, image, points, name="model_points"):
         raise BenchError(f"model gave {len(rows)} points for {len(points)}")
     table = np.array(rows)
     return {field: table[:, index] for index, field in enumerate(POINT_FIELDS)}
+
+
+WAVE_LINE = re.compile(r"^wave (\S+) (\S+) (\S+)$")
+
+
+def model_ramp(workdir, image, vdd, temp, code, stop_us, name="model_ramp"):
+    """Model V_REF after a 10 us supply ramp, as (time in s, V_REF)."""
+    text = run_model(workdir, image, [f"+ramp_us={RAMP_US:g}", f"+stop_us={stop_us:g}",
+                                      f"+vdd={vdd:.6f}", f"+temp={temp:.6f}",
+                                      f"+code={code:d}"], name)
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("wave"):
+            continue
+        match = WAVE_LINE.match(line.strip())
+        if match is None:
+            raise BenchError(f"unparsed model line: {line!r}")
+        rows.append([float(value) for value in match.groups()])
+    if len(rows) < 10:
+        raise BenchError(f"model ramp gave {len(rows)} points")
+    table = np.array(rows)
+    return table[:, 0] * 1e-6, table[:, 2]

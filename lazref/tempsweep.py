@@ -20,6 +20,7 @@ TEMP_STEP_HOT  = 1.0
 TEMP_STEP_COLD = 5.0
 TEMP_START     = 25.0
 MOST_REPLACED  = 3
+SWEEP_OPTIONS  = ".options reltol=1e-6"
 
 
 def false_points(temps, values, vdd, spike=SPIKE_V):
@@ -54,7 +55,11 @@ def sweep(corner, code, seeds, step_hot, step_cold, name):
         "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
         f"wrdata {name}_cold.txt v(vref) core_drop",
     ])
-    body = "\n".join([bench.supply_source(), bench.dut(code), seeds])
+    # At the default reltol of 1e-3 each point may stop as soon as Newton's
+    # step is under 0.6 mV, and a sweep of small steps then drifts along a
+    # false path and jumps back (0.5 mV near 116 C at slow). 1e-6 holds
+    # every point to its own solution.
+    body = "\n".join([bench.supply_source(), bench.dut(code), seeds, SWEEP_OPTIONS])
     bench.run_spice(bench.deck("temperature sweep", corner, body, control),
                     corner.workdir, name)
     hot = measure.read_wrdata(corner.workdir / f"{name}_hot.txt")

@@ -248,8 +248,9 @@ module lazref_model #(
     // Start-up
     // -------------------------------------------------------------------------
 
-    // V_REF stays at vss until DELAY_US after the supply first reaches
-    // VDD_START, then rises to its DC value with the time constant TAU_US.
+    // The core is taken to release vg as the supply reaches VDD_START. V_REF
+    // stays at vss for the hold timer's DELAY_US after that, then rises to
+    // its DC value with the time constant TAU_US of R_L and C_F.
     localparam real STEP_US = 0.1;
 
     real target;

@@ -58,8 +58,9 @@ module lazref_model_tb;
     task automatic ramp;
         for (real time_us = 0.0; time_us <= stop_us; time_us += 1.0) begin
             vdd = (time_us >= ramp_us) ? final_vdd : final_vdd * time_us / ramp_us;
-            #1.0;
-            $display("wave %.1f %.6f %.9e", $realtime, vdd, vref);
+            #0.5;
+            $display("wave %.1f %.6f %.9e", $realtime - 0.5, vdd, vref);
+            #0.5;
         end
     endtask
 

@@ -15,6 +15,7 @@ from lazref.measure import (
     read_raw_final,
     window_mean,
     box_tc_ppm,
+    falling_time,
     integrated_noise,
     loop_phase_lf,
     overshoot,
@@ -581,3 +582,29 @@ def test_read_raw_final_bad_file_raises(case):
 def test_read_raw_final_missing_file_raises(tmp_path):
     with pytest.raises(ValueError):
         read_raw_final(tmp_path / "none.raw")
+
+
+# -----------------------------------------------------------------------------
+# Falling edge
+# -----------------------------------------------------------------------------
+
+def test_falling_time_known_answer():
+    t = np.linspace(0.0, 10.0, 101)
+    v = np.where(t < 4.0, 1.8, 1.8 - 0.9 * (t - 4.0))
+    assert falling_time(t, v, 0.9) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_falling_time_takes_the_fall_not_the_rise():
+    t = np.linspace(0.0, 10.0, 101)
+    rising_then_falling = np.interp(t, [0, 2, 6, 8], [0.0, 1.8, 1.8, 0.0])
+    assert falling_time(t, rising_then_falling, 0.9) == pytest.approx(7.0, abs=1e-9)
+
+
+def test_falling_time_without_a_fall_fails():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError):
+        falling_time(t, np.full_like(t, 1.8), 0.9)
+    with pytest.raises(ValueError):
+        falling_time(t, np.zeros_like(t), 0.9)
+    with pytest.raises(ValueError):
+        falling_time(t[:5], np.zeros(6), 0.9)
