@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all typical layout extract plot plots test signoff crossings trim startup-mismatch mismatch mismatch-shares pending clean
+.PHONY: all typical layout extract plot plots sweeps test signoff crossings trim startup-mismatch mismatch mismatch-shares pending clean
 
 all: test
 
@@ -36,6 +36,12 @@ plot: layout
 PLOT_JOBS ?= 2
 plots: extract
 	$(PYTHON) -m lazref.plots --out build/plots -j $(PLOT_JOBS)
+
+# model V_REF of every trim code over temperature at each corner, from the
+# parameters that the model bench fits; the CSV and PNG under doc/ are
+# committed
+sweeps: extract
+	$(PYTHON) -m lazref.model_sweeps --out build/model_sweeps -j 3
 
 # measurement, trim and layout wiring tests, then every configuration whole
 test: extract

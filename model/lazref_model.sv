@@ -102,7 +102,7 @@ module lazref_model #(
 
     localparam real BOLTZMANN_Q = 8.617333e-5;
     localparam real KELVIN      = 273.15;
-    localparam int  ITERATIONS  = 400;
+    localparam int  ITERATIONS  = 40;
 
     localparam int Q1 = 0;
     localparam int Q0 = 1;
@@ -172,7 +172,7 @@ module lazref_model #(
         real current, error, slope, vt;
         vt      = BOLTZMANN_Q * (temp + KELVIN);
         current = guess;
-        for (int step = 0; step < 60; step++) begin
+        for (int step = 0; step < 12; step++) begin
             error   = current * r0 + v_eb(Q0, temp, current / 8.0) - v_b;
             slope   = r0 + VBE_N * vt / current;
             current = current - error / slope;
