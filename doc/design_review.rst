@@ -193,8 +193,8 @@ with the shortest run that shows it.
 The drawn core, the model and the trim logic were reviewed once the first
 circuits had run, against the logs and waveforms of those runs. The cases
 are listed in the next table. Results name the run that made them. The
-model findings (16, 19 and 23) are covered when the model, the trim logic
-bench and the datasheet are built.
+model findings (16, 19 and 23) are covered by the model bench, the trim
+logic bench and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +234,14 @@ bench and the datasheet are built.
    * - 16
      - The model had no term for A0's input error.
      - serious
-     - Term V_A0(T) from a run of the amplifier alone.
-     - not built yet (model row in the pending list).
+     - Term V_A0(T) from a run of the amplifier alone at its tap common
+       mode, output voltage and gate-net load, with a supply term. The model
+       also carries the leakage into vl, vref and the gate nets (design
+       notes 1.33).
+     - model row at every corner, residual printed every 5 C in the bench's
+       log. Met: 0.097 mV at tt, 0.099 mV at slow, 0.081 mV at fast
+       (`signoff sim signoff/lazref.toml model`, extracted core). The fault
+       divider_d_short moves it to 3.87 mV at tt and is caught.
    * - 17
      - With the dividers outside the drawn core, its tap pins had no
        neighbours and nodes c to f had no pins.
@@ -256,8 +262,14 @@ bench and the datasheet are built.
      - A valid reading near the fail threshold can trim outside +-0.3%
        once the trim units' own error adds.
      - minor
-     - Threshold or a fixed unit, with edge cases in the logic bench.
-     - not built yet (trim logic bench in the pending list).
+     - The fail threshold is lowered to a residual of 36,000 (0.20%), so
+       every valid reading trims within 0.20% by the law plus the units'
+       0.08%. Ties keep the lower code.
+     - trim_logic bench: the last passing and first failing readings at
+       both ends (57,029 and 57,028, 63,507 and 63,508), the tie at 57,600
+       and every reading with its parity against the law written in the
+       testbench. Met: 0 failures in 22 checks. The fault
+       tie_keeps_higher_code is caught.
    * - 20
      - A0's offset alone can take 3 sigma of dies near the edge of the trim
        range.
@@ -283,7 +295,9 @@ bench and the datasheet are built.
      - V_REF is a 32 MOhm source, so load leakage moves it.
      - minor
      - The datasheet states the output resistance and the leakage allowed.
-     - not built yet (datasheet).
+     - datasheet section 6: 32.2 MOhm at tt (27.4 to 37.0 MOhm over the
+       corners, model resistor runs), 32 uV per pA of load, and the bypass
+       switch's own 7.6 pA at 125 C, which the model carries.
    * - 24
      - The curvature branch was checked on the landed circuit: 93% of the
        bow removed.

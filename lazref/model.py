@@ -100,12 +100,15 @@ def temper_expression(coefficients):
 BLOCK_OPTIONS = ".options reltol=1e-7 vntol=1e-10 abstol=1e-15"
 
 
+def block_deck(corner, name, body, control, options=BLOCK_OPTIONS):
+    return "\n".join([f"Lazref model block run {name}", f".include {corner.header}",
+                      f".include {corner.netlist}", body, options, ".control",
+                      "set num_threads=1", "set noaskquit", "set wr_singlescale",
+                      "set wr_vecnames", control, "quit", ".endc", ".end", ""])
+
+
 def run_block(corner, name, body, control):
-    deck = "\n".join([f"Lazref model block run {name}", f".include {corner.header}",
-                      f".include {corner.netlist}", body, BLOCK_OPTIONS, ".control", "set num_threads=1", "set noaskquit",
-                      "set wr_singlescale", "set wr_vecnames", control, "quit",
-                      ".endc", ".end", ""])
-    bench.run_spice(deck, corner.workdir, name)
+    bench.run_spice(block_deck(corner, name, body, control), corner.workdir, name)
     data = measure.read_wrdata(corner.workdir / f"{name}.txt")
     sweep = data.get("temp-sweep")
     if sweep is None or len(sweep) != len(TEMPS) or not np.allclose(sweep, TEMPS):
@@ -386,11 +389,8 @@ def hold_delay(corner, vg, v_b, v_q0):
     control = "\n".join([f"option temp={corner.temp:g}",
                          f"tran 0.1u {STARTUP_STOP_US:g}u 0 0.2u",
                          "wrdata startup_leaf.txt v(hold) v(xstart.en)"])
-    deck = "\n".join([f"Lazref model block run startup_leaf", f".include {corner.header}",
-                      f".include {corner.netlist}", body, ".control", "set num_threads=1",
-                      "set noaskquit", "set wr_singlescale", "set wr_vecnames", control,
-                      "quit", ".endc", ".end", ""])
-    bench.run_spice(deck, corner.workdir, "startup_leaf")
+    bench.run_spice(block_deck(corner, "startup_leaf", body, control, options=""),
+                    corner.workdir, "startup_leaf")
     data = measure.read_wrdata(corner.workdir / "startup_leaf.txt")
     if drop <= 0:
         raise BenchError(f"no R0 drop at the operating point ({drop * 1e3:.2f} mV)")
@@ -416,10 +416,8 @@ def filter_capacitance(corner):
                          "let admittance = -i(vout)",
                          "let susceptance = imag(admittance)",
                          "echo RESULT susceptance $&susceptance"])
-    deck = "\n".join([f"Lazref model block run filter", f".include {corner.header}",
-                      f".include {corner.netlist}", body, ".control", "set num_threads=1",
-                      "set noaskquit", control, "quit", ".endc", ".end", ""])
-    log = bench.run_spice(deck, corner.workdir, "filter")
+    log = bench.run_spice(block_deck(corner, "filter", body, control, options=""),
+                          corner.workdir, "filter")
     susceptance = bench.results(log, ["susceptance"], "filter")["susceptance"]
     capacitance = susceptance / (2 * np.pi * FILTER_FREQUENCY)
     if not 1e-12 < capacitance < 1e-9:
@@ -444,7 +442,7 @@ def compile_model(workdir, parameters, name="model"):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found on PATH")
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     header = workdir / f"{name}_parameters.svh"
     header.write_text(parameter_text(parameters))
     image = workdir / f"{name}.vvp"

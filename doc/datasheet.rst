@@ -1,0 +1,415 @@
+======================================================
+Lazref 600 mV curvature-compensated reference datasheet
+======================================================
+
+1. Description
+==============
+
+Lazref is a 600 mV current-mode bandgap reference with production trim for
+SKY130, the quiet reference of the LDO and buck error amplifiers of a
+power-management chip. It runs from 1.62 to 1.98 V over -40 to 125 C and
+draws about 24 uA.
+
+A Banba core sums a PTAT current (V_T ln 8 / R0) and a CTAT current
+(V_EB / R1) into I_REF. Two equal curvature transistors, Q2 and Q3, run at
+the flat M0 current, and the difference of their V_EB from that of the
+PTAT-biased Q1 drives a current I_NL through R3 and R4 into the core, which
+cancels the V_T ln(T/Tr) curvature. A1 and A2 copy I_NL into the curvature
+branch, so Q2 and Q3 see the M0 current alone. A cascoded PMOS mirror with a
+5-bit binary trim copies I_REF into R_L, made of the same poly unit as R1 and
+R2, so V_REF depends on resistor ratios. An RC filter after R_L (R_F 32 MOhm,
+C_F 51 pF) sets the output noise, and a start-up circuit releases the core
+once Q1 conducts and holds the output at vss until the core has settled.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+     vdd ──┬────────────────┬─────────────────────────────┬──────────────────┐
+           │                │                             │                  │
+     ┌─────┴──────┐  vg  ┌──┴───────────────────────┐ vg  │  ┌───────────────┴──┐
+     │ start-up   ├─────►│ lazref_core (drawn)      ├─────┼─►│ lazref_trim      │
+     │ release on │◄─────┤ Q0 x8, Q1, Q2, Q3        │ vcas│  │ 5 binary units   │
+     │ R0 drop,   │ r0   │ R0..R5, R_L              ├─────┼─►│ into vl          │
+     │ hold and   │ sense│ M0..M8 with cascodes     │ vl  │  │ R_F  vl -> vref  ├──► vref
+     │ bypass     ├─byp──┼──────────────────────────┼─────┼─►│ C_F  vref -> vss │
+     │ timers     ├─hold─┼──────────────────────────┼─────┼─►│ bypass, hold     │
+     └────────────┘      └──┬─────────┬─────────┬───┘     │  └──────▲───────────┘
+                            │ c,d,e,f │         │  lazref_divider:   trim[4:0]
+                       A0: b,a→vg  A1: e,c→vn  A2: f,a→vf   taps, vcas, loop caps
+
+2. Pins
+=======
+
+The pins of the top level, `lazref` in `spice/lazref.spice`, are given in
+the next table.
+
+========== ========= ===================================================
+Pin        Direction Description
+========== ========= ===================================================
+vdd        supply    1.62 to 1.98 V
+vss        supply    ground, also the PNP collectors and the substrate
+vref       output    600 mV after trim, for a gate input (section 6)
+trim0..4   input     trim code from logic on vdd, trim0 the LSB, high
+                     turns a unit on
+========== ========= ===================================================
+
+The trim logic, `rtl/lazref_trim_calc.sv`, has the ports given in the next
+table. It is clocked by the tester's clock.
+
+=============== ========= ==============================================
+Port            Direction Description
+=============== ========= ==============================================
+clk             input     20 ns clock (50 MHz) or slower
+rst_n           input     asynchronous reset, low active
+start           input     one-cycle pulse that takes reading and parity
+reading[15:0]   input     V_REF at code 16 and 27 C in units of 10 uV
+parity          input     even parity over reading
+code[4:0]       output    registered code, 16 after reset
+valid           output    the code is good
+fail            output    parity error, or no code within 0.20%
+busy            output    a search runs (33 cycles after start)
+=============== ========= ==============================================
+
+3. Electrical characteristics
+=============================
+
+Trim is applied before every row but start-up. Unless a row names another
+source, every figure comes from the whole circuit on transistors with the
+core extracted from its layout (capacitance only, parallel fingers merged)
+and the other blocks on their schematics with junction areas and estimated
+wire loads, in the whole sign-off run of this revision (`make test`). Corner
+tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high resistors and
+capacitors, and fast is ff at 1.98 V and 125 C with low ones. The figures
+are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 12 12 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Untrimmed V_REF at code 16 (function)
+     - 570 to 630 mV
+     - 599.34 mV
+     - 599.75 mV
+     - 598.86 mV
+     - extracted
+   * - Trimmed V_REF at 27 C (vref)
+     - 598.2 to 601.8 mV
+     - 599.32 mV
+     - 599.58 mV
+     - 599.06 mV
+     - extracted
+   * - Trimmed V_REF over 20 mismatch samples (vref_mismatch)
+     - 598.2 to 601.8 mV
+     - 598.97 to 600.95 mV
+     -
+     -
+     - extracted
+   * - Box temperature coefficient, -40 to 125 C (tc)
+     - at most 25 ppm/C
+     - 6.78 ppm/C
+     - 9.22 ppm/C
+     - 4.85 ppm/C
+     - extracted
+   * - Worst box TC of 20 mismatch samples (tc_mismatch)
+     - at most 60 ppm/C
+     - 107.1 ppm/C, missed
+     -
+     -
+     - extracted
+   * - Noise at 1 kHz into 10 pF (noise_1k)
+     - at most 500 nV/rtHz
+     - 244.0 nV/rtHz
+     - 192.9 nV/rtHz
+     -
+     - extracted and schematic, .noise
+   * - Integrated noise, 10 Hz to 100 kHz (stretch)
+     - at most 150 uVrms
+     - 84.6 uVrms
+     - 83.6 uVrms
+     -
+     - extracted, .noise
+   * - PSRR at 1 kHz (psrr_1k)
+     - at least 45 dB
+     - 75.4 dB
+     - 71.9 dB
+     - 75.5 dB
+     - extracted
+   * - Supply current at 27 C (supply_current)
+     - at most 50 uA
+     - 23.6 uA
+     -
+     -
+     - extracted
+   * - Start-up to 1% after a 10 us ramp, -40, 27 and 125 C (startup)
+     - at most 200 us
+     - 117.8 to 119.6 us
+     - up to 156.0 us
+     -
+     - extracted
+   * - Start-up circuit current once the core runs (startup_idle)
+     - at most 50 nA
+     - 23.1 nA
+     -
+     - 26.2 nA
+     - extracted
+   * - Phase margin of the A0, A1 and A2 loops (stability)
+     - at least 45 deg
+     - 88.1, 79.5, 117.3 deg
+     - 83.5, 77.1 deg at worst
+     - 116.9 deg (A2)
+     - extracted
+   * - Model against transistors, -40 to 125 C (model)
+     - at most 1 mV
+     - 0.097 mV
+     - 0.099 mV
+     - 0.081 mV
+     - model against extracted
+
+The box TC of the slow and fast corners in this table comes from the model
+bench's transistor sweep (`signoff sim signoff/lazref.toml model`), which
+runs the same sweep as the tc bench. tc_mismatch is missed by one sample of
+20 (sample 1) and stands in the project's pending list with its attempts.
+The stretch TC of 10 ppm/C is met at tt.
+
+The trim logic and its flow are judged by the rows in the next table
+(`signoff sim signoff/lazref.toml trim_logic flow`, no process corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Row
+     - Limit
+     - Figure
+   * - Testbench failures (trim_logic)
+     - 0
+     - 0
+   * - Cases checked (trim_logic_checks)
+     - at least 6
+     - 22
+   * - Outputs with an unknown bit after reset (trim_logic_reset)
+     - 0
+     - 0
+   * - Setup slack, ss_100C_1v60 and ff_n40C_1v95, 20 ns
+     - at least 0
+     - 4.545 and 12.717 ns
+   * - Hold slack, ss_100C_1v60 and ff_n40C_1v95
+     - at least 0
+     - 0.090 and 0.246 ns
+   * - Timing derate applied
+     - at least 5%
+     - 5.00%
+   * - Detailed-route violations
+     - 0
+     - 0
+
+4. Typical performance curves
+=============================
+
+Each curve comes from `signoff sim` on the whole circuit with the extracted
+core (`make plots`), except the sweep of every code, which comes from the
+model (`make sweeps`).
+
+.. figure:: lazref_vref_temperature.png
+
+   Trimmed V_REF against temperature at the three corners.
+
+.. figure:: model_vref_codes.png
+
+   V_REF of every trim code against temperature, model at each corner.
+
+.. figure:: lazref_noise.png
+
+   Output noise density into 10 pF at tt and slow.
+
+.. figure:: lazref_psrr.png
+
+   Supply rejection against frequency at the three corners.
+
+.. figure:: lazref_startup.png
+
+   V_REF after a 10 us supply ramp at tt, -40, 27 and 125 C, untrimmed.
+
+5. Trim
+=======
+
+5.1 Law
+-------
+
+The output current is I_OUT = I_REF (284 + code) / 300. M8 carries 284/300
+of I_REF and the units carry 1, 2, 4, 8 and 16 three-hundredths, so code 16
+is nominal and one step is 0.33%. Readings at code 16 from 570.29 to
+635.07 mV trim to within 0.20% by the law. The fail threshold of 0.20%
+leaves room for the units' own error (budget 0.08%) inside the
+specification's 0.3%. The units measured in the model's mirror run at tt
+are 1.049, 2.024, 4.008, 8.014 and 16.022 LSB, and M8 is 284.015 LSB.
+
+5.2 Procedure
+-------------
+
+The tester reads V_REF at code 16 and 27 C, sends the reading in units of
+10 uV with even parity and pulses start. After 33 clock cycles the logic
+asserts valid with the code, or fail. A tie keeps the lower code. The code
+is applied to trim0..4, and V_REF must be read again no sooner than 10 ms
+later, because after the bypass has opened V_REF follows a code change
+through R_F and C_F (about 2 ms at tt and 2.5 ms with high resistors and
+capacitors).
+
+`make trim CORNER=c SAMPLE=k` runs the procedure on a simulated die of the
+extracted core (`sweeps/trim.toml`): it reads V_REF at code 16, computes the
+code with the RTL in Icarus, applies it in one transient, waits 10 ms and
+verifies. SAMPLE=0 is the die without mismatch, and SAMPLE=k is mismatch
+sample k of the sign-off draw. It exits non-zero when the logic raises fail
+or the verify reading lies outside 600 mV +-0.3%. The recorded runs are
+given in the next table.
+
+=========================== ========== ==== =========== =========
+Command                     Reading    Code Verify      Settling
+=========================== ========== ==== =========== =========
+make trim CORNER=tt         599.318 mV 16   599.318 mV  no step
+make trim SAMPLE=1          608.193 mV 12   600.110 mV  5.17 ms
+make trim SAMPLE=2          597.477 mV 17   599.519 mV  2.44 ms
+make trim CORNER=slow       599.579 mV 16   599.579 mV  no step
+make trim CORNER=fast       599.059 mV 16   599.059 mV  no step
+=========================== ========== ==== =========== =========
+
+Over dies 1 to 32 at tt (`make trim SAMPLE=32`), 31 verified from 598.949
+to 601.007 mV and die 32, which reads 569.336 mV at code 16, was refused by
+the logic as it must be.
+
+6. Output resistance and load
+=============================
+
+V_REF is the voltage of R_L seen through R_F, so at DC its source resistance
+is R_F plus R_L, 32.2 MOhm at tt (27.4 MOhm at fast, 37.0 MOhm at slow, from
+the model's resistor runs). A current drawn by the load moves V_REF by
+32 uV per pA at tt, so a load that leaks 10 pA costs 0.32 mV (0.05%) and
+20 pA costs 0.1%. The pin is meant for a MOS gate. The output's own bypass
+switch already draws 7.6 pA from vref at 125 C, which the figures of
+section 3 include. A load that leaks more than about 5 pA at 125 C adds
+more than 0.16 mV there, which must be budgeted against the accuracy and TC
+rows, or the output must be buffered. Capacitance on vref adds to
+C_F and slows the settling after a code change and at start-up.
+
+7. Start-up
+===========
+
+At power-up the start-up circuit pulls vg down until the drop across R0
+shows that Q1 conducts, about 7 us after the end of a 10 us ramp at tt. It
+holds vl, and vref through the closed bypass, at vss for an RC delay of
+35 us at tt (27 to 44 us over the corners) after that release, so the
+surplus of the output leg while vg is pulled down never reaches C_F. C_F
+then charges through R_L, with a time constant of 15 us at tt, and the
+bypass opens at least 160 us later, once V_REF has settled. V_REF reaches
+1% of its final value 118 to 120 us after the start of the ramp at tt and
+within 156 us at every corner and temperature, with an overshoot of at most
+0.19%. Once the core runs, the start-up circuit draws at most 26 nA.
+
+8. Model
+========
+
+8.1 Equations
+-------------
+
+`model/lazref_model.sv` is a real-number SystemVerilog model for Icarus. Its
+DC part solves the core's equations by fixed-point iteration:
+
+.. code-block:: text
+
+   V_B  = V_A + V_A0(T, VDD) / k
+   I_Q0 R0 + V_EB0(T, I_Q0 / 8) = V_B
+   I    = I_Q0 + V_B / R2 - (V_D - V_B) / R4
+   I_Q1 = I + (V_C - V_A) / R3 - V_A / R1,         V_A = V_EB1(T, I_Q1)
+   I_M4 = (V_E - V_F) / R5 + V_E / R_D
+   I_Q2 = I + I_M4 - (V_C - V_A) / R3 - V_C / R_D, V_C = V_EB2(T, I_Q2)
+   V_E  = V_C + V_A1 / k,   V_F = V_A + V_A2 / k
+   V_L  = R_L (I (M8 + sum of the units on) + I_leak,vl + I_leak,vref)
+   V_REF = V_L + R_F I_leak,vref
+
+Each V_EB law is V_G - (V_G - V_R) T/Tr - eta V_T ln(T/Tr) + c (T/Tr - 1)^2
+along the device's own current against temperature, plus n V_T ln(I / I_ref)
+off that current. Each amplifier's input error is a quadratic in temperature
+plus a supply term, resistors drift linearly, and leakage grows
+exponentially towards 125 C. After a supply ramp, V_REF stays at vss for the
+hold delay and then rises with the time constant R_L (C_F + load).
+
+8.2 Parameters
+--------------
+
+The bench `model` (`benches/model.py`) fits every parameter at the corner
+being judged from short runs of the blocks, and no parameter from the
+whole-circuit sweep it is then compared with. The block runs are given in the
+next table.
+
+========================= =================================================
+Block run                 Parameters
+========================= =================================================
+PNP grid and trajectories V_EB laws of Q1, one Q0 unit and Q2 along their
+                          currents, n
+lazref_core resistors     R0 to R5, R_L and the tap ratio at the core's node
+                          voltages; R_D of lazref_divider, R_F of lazref_trim
+lazref_core mirrors and   gate voltages, M8 and unit ratios, their drift and
+lazref_trim               supply term, leakage into vl and vref, DC load of
+                          the gate nets
+lazref_ota, three copies  input error of A0, A1 and A2 at their tap common
+                          mode, output voltage and gate-net load, and at a
+                          supply 50 mV higher
+lazref_startup alone      hold delay after release
+lazref_trim, AC           C_F
+========================= =================================================
+
+The block runs are made twice, the second time at the operating point that
+the first model gives. The bench then trims the whole circuit, sweeps it
+from -40 to 125 C on transistors, evaluates the model at the same code and
+temperatures, and prints max_error_mv, with the error at codes 0 and 31 at
+27 C and the model's start-up time. The residual of each corner is printed
+in the run's log every 5 C. The figures of `signoff sim signoff/lazref.toml
+model` at each corner are given in the next table.
+
+============================= ========= ========= =========
+Figure                        tt        slow      fast
+============================= ========= ========= =========
+max error, -40 to 125 C       0.097 mV  0.099 mV  0.081 mV
+mean error                    -0.011 mV -0.017 mV -0.009 mV
+error at code 0, 27 C         0.009 mV  0.010 mV  0.005 mV
+error at code 31, 27 C        0.023 mV  0.026 mV  0.019 mV
+start-up to 1% (model)        112.9 us  139.6 us  89.0 us
+============================= ========= ========= =========
+
+The model takes the core's release to be the moment the supply reaches 99%
+of its value, so its start-up time leaves out the core's own start of about
+7 us (the transistor figure at tt is 118 to 120 us).
+
+8.3 Use
+-------
+
+The model has the ports vdd, temp_c (real), trim[4:0] and vref (real), with
+its parameters as SystemVerilog parameters. Its tasks dc_output and
+operating_point give the DC value and the core's operating point directly.
+`model/lazref_model_tb.sv` evaluates a list of supply, temperature and code
+points (+points=FILE) or a supply ramp (+ramp_us, +stop_us, +vdd, +temp).
+`make sweeps` runs the model bench at the three corners and writes
+`doc/model_sweeps.csv` (V_REF in mV of every code at every 5 C) and the
+code sweep picture of section 4.
+
+9. Drawn core
+=============
+
+The core is drawn by `layout/lazref_core.py` (klayout.db) and is 258,310 um2.
+It holds the PNP array in common centroid with a ring of dummies, R0 to R5
+and R_L as interleaved units with R2 the mirror image of R1, and M0 to M8 in
+common-centroid rows with dummy fingers. It has zero DRC errors in the
+KLayout and Magic decks and matches its schematic in LVS
+(`signoff/lazref_core.toml`). The wiring of R1 and R2's sections differs by
+at most 0.94 Ohm.
+
+.. figure:: lazref_core_layout.png
+
+   Drawn core.

@@ -10,7 +10,10 @@ sum into R_L, made of the same poly unit as R1 and R2, and an RC filter after
 R_L sets the output noise. The core (PNP array, R0 to R5, R_L and the
 mirrors M0 to M8) is drawn by a klayout.db script and every whole-circuit row
 runs on its extraction. The amplifiers, start-up, trim units, tap dividers
-and output filter are schematics.
+and output filter are schematics. The trim code is computed by a small
+SystemVerilog block, and a real-number SystemVerilog model, fitted at each
+corner from runs of the blocks, gives V_REF against temperature, supply,
+code and start-up. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -70,7 +73,14 @@ is ss at 1.62 V and -40 C with high resistors and capacitors, fast is ff at
 | stability_a0, phase margin | at least 45 deg | 88.1 deg | 83.5 deg (slow) | extracted |
 | stability_a1, phase margin | at least 45 deg | 79.5 deg | 77.1 deg (slow) | extracted |
 | stability_a2, phase margin | at least 45 deg | 117.3 deg | 116.9 deg (fast) | extracted |
-| model, trim_logic, flow rows | | not built yet | | |
+| model, model against transistors, -40 to 125 C | at most 1 mV | 0.097 mV | 0.099 mV (slow) | model against extracted |
+| trim_logic, testbench failures | 0 | 0 | | Icarus, RTL |
+| trim_logic_checks, cases checked | at least 6 | 22 | | Icarus, RTL |
+| trim_logic_reset, unknown output bits after reset | 0 | 0 | | Icarus, RTL |
+| flow_setup_slow, flow_setup_fast, 20 ns clock | at least 0 ns | | 4.545 ns (slow) | OpenROAD flow, sky130hd |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | | 0.090 ns (slow) | OpenROAD flow, sky130hd |
+| flow_derate | at least 5% | 5.00% | | OpenROAD flow |
+| flow_route, detailed-route violations | 0 | 0 | | OpenROAD flow |
 
 The project's own rows are given in the next table, from the same run.
 
@@ -87,19 +97,21 @@ The startup rows run at -40, 27 and 125 C at every corner, and the tt column
 gives the range of the three. The drawn core has zero DRC errors in the
 KLayout and Magic decks and matches its schematic in LVS
 (`signoff/lazref_core.toml` ends SIGNOFF PASS). Both planted faults are
-caught: the layout fault by LVS, the circuit fault by startup_overshoot.
+caught: the layout fault by LVS, the start-up fault by startup_overshoot,
+the divider fault (one unit short in D's divider) by the model row, and the
+logic fault (a tie that keeps the higher code) by the trim logic bench.
 tc_mismatch is missed by one sample of 20 and stands in `signoff/pending`
-with its figure and the attempts made, as do the rows of the model and the
-trim logic, which are not built yet.
+with its figure and the attempts made.
 
 ## 3. Set-up
 
 `signoff`, the project's sign-off command, must be on the PATH, with ngspice,
-Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit in `$PDK_ROOT`.
+Icarus Verilog, Magic, netgen, KLayout, OpenROAD and Yosys, the SKY130 kit in
+`$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`.
 Only a run whose last line is SIGNOFF PASS is signed off. Open items, each
 with its figure and reason, are listed in `signoff/pending`, which CI prints.
-The layout script imports the `klayout` package from PyPI
-(`requirements.txt`).
+The layout script imports the `klayout` package and the plot scripts
+`matplotlib`, both from PyPI (`requirements.txt`).
 
 Two commands do the set-up on a fresh machine. The first runs the whole
 circuit at the typical corner and prints V_REF and the supply current. The
@@ -116,7 +128,7 @@ The three configurations are given in the next table.
 | configuration | kind | what it judges |
 |---|---|---|
 | `signoff/lazref_core.toml` | analog | the drawn core: DRC (KLayout and Magic), LVS, and core_function at three corners with the extracted core; the layout fault |
-| `signoff/lazref.toml` | models | every row of the specification and the project rows, whole circuit with the extracted core; the circuit fault |
+| `signoff/lazref.toml` | models | every row of the specification and the project rows, whole circuit with the extracted core; the model against it; the trim logic's testbench and its OpenROAD flow; the two circuit faults and the logic fault |
 | `signoff/lazref_schematic.toml` | models | noise_1k_schematic, the noise row with the core on its schematic |
 
 ## 4. Ports
@@ -152,14 +164,26 @@ are vdd, vss, vg, vcas, vn, vf, c, d, e, f and the taps c_tap, e_tap and
 f_tap. The start-up drives the bypass switch through byp and the output hold
 through hold, both in `lazref_trim`.
 
-## 5. Trim
+## 5. Trim and model
 
 The trim law is I_OUT = I_REF (284 + code)/300, so code 16 is nominal and one
 step is 0.33%. The production procedure reads V_REF at code 16 and 27 C in
 units of 10 uV, computes the code with `rtl/lazref_trim_calc.sv`, applies it
-and verifies. The verify reading must wait 10 ms after the code change,
-because V_REF follows the change through the output filter (1.6 ms time
-constant). `python3 -m lazref.trim READING_MV` gives the code for a reading.
+and verifies. The logic fails a reading whose best code leaves more than
+0.20% of predicted error, or whose parity is wrong, so valid readings run
+from 570.29 to 635.07 mV. The verify reading must wait 10 ms after the code
+change, because V_REF follows the change through the output filter (about
+2 ms time constant). `python3 -m lazref.trim READING_MV` gives the code for
+a reading, and `make trim CORNER=tt SAMPLE=k` runs the whole procedure on a
+simulated die (datasheet section 5). `benches/trim_logic_tb.sv` is the
+logic's self-checking testbench, and `flow/` holds the stock OpenROAD flow's
+settings for sky130hd, run by `benches/flow.py`.
+
+`model/lazref_model.sv` is the real-number model. The bench `model` fits its
+parameters at each corner from short runs of the blocks (PNP, resistors,
+mirrors, amplifiers, start-up leaf and filter), then compares it with the
+trimmed whole circuit from -40 to 125 C. Its equations, parameters and use
+are in the datasheet, section 8.
 
 ## 6. Amplifier
 
@@ -233,6 +257,9 @@ results are recorded in the design notes with the run that made them.
 | `make mismatch` | tc at tt over 200 mismatch samples, with the spread of the mid-code reading, extracted core | design notes 1.29 |
 | `make mismatch-shares` | tc at tt over 20 samples with mismatch in one device group at a time (schematic) | design notes 1.29 |
 | `make startup-mismatch` | start-up at -40 C over 20 samples with A0's offset in both signs | design notes 1.32 |
+| `make trim CORNER=c SAMPLE=k` | production trim of one simulated die, extracted core | datasheet section 5 |
+| `make sweeps` | model V_REF of every code every 5 C at each corner, `doc/model_sweeps.csv` and its picture | datasheet section 8 |
+| `make plots` | the datasheet's curves from the whole circuit, extracted core | datasheet section 4 |
 
 ## 9. Contents
 
@@ -242,8 +269,10 @@ results are recorded in the design notes with the run that made them.
 | layout/                | core layout script, finger merge, layout picture |
 | sweeps/                | configurations of the recorded sweeps            |
 | rtl/                   | trim code logic                                  |
+| model/                 | real-number model and its point and ramp driver  |
+| flow/                  | OpenROAD flow settings and timing script for the trim logic |
 | benches/               | command benches run by `signoff`, amplifier decks |
 | lazref/                | bench helpers, measurements, trim driver         |
 | tests/                 | tests of the measurements, trim driver, layout wiring and netlist tools; planted faults |
 | signoff/               | configuration, locked limits copy, pending list  |
-| doc/                   | design review findings and design notes          |
+| doc/                   | datasheet, its plots, design review findings and design notes |
