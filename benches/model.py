@@ -11,11 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lazref import bench, measure, model, tempsweep
-from lazref.bench import BenchError, emit
+from lazref.bench import emit
 from lazref.model import TEMPS, TEMP_NOMINAL
 
-# Passes of block runs, each at the operating point of the model that the
-# last pass gave. The second pass moves the result by under 10 uV.
+# Passes of block runs, each at the operating point that the model of the
+# last pass gives. The first model has the PNP grid law and resistors taken
+# at a guessed operating point.
 PASSES = 2
 CHECK_CODES = (0, 31)
 STARTUP_STOP_US = 400.0
