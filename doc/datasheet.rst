@@ -383,6 +383,11 @@ error at code 31, 27 C        0.023 mV  0.026 mV  0.019 mV
 start-up to 1% (model)        112.9 us  139.6 us  89.0 us
 ============================= ========= ========= =========
 
+The supply term is not compared by a row. At tt the model moves by 0.125 mV
+from 1.62 to 1.8 V and by 0.125 mV from 1.8 to 1.98 V (0.69 mV/V, a
+rejection of 63 dB at DC), against 63.2 dB at 10 Hz in the psrr bench's
+sweep on the extracted core (`make plots`).
+
 The model takes the core's release to be the moment the supply reaches 99%
 of its value, so its start-up time leaves out the core's own start of about
 7 us (the transistor figure at tt is 118 to 120 us).
