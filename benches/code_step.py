@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # =============================================================================
-# code_step.py     V_REF settling after a trim code change, 16 to 15
+# code_step.py     V_REF settling after a trim code change
 # =============================================================================
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lazref import bench, measure
 from lazref.bench import BenchError, emit
 
-CODE_FROM = 16
+CODE_FROM = bench.CODE_MID
 CODE_TO   = 15
 CHANGE_US = 500.0
 STOP_US   = 20500.0
@@ -25,11 +26,17 @@ TOLERANCE = 0.001
 MAX_STEP_US = 1.0
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--to", type=int, default=CODE_TO,
+                        help=f"code applied at the change, from {CODE_FROM} (default {CODE_TO})")
+    arguments = parser.parse_args(argv)
+    if arguments.to == CODE_FROM or not 0 <= arguments.to <= bench.CODE_MAX:
+        parser.error(f"--to must be a code other than {CODE_FROM} in 0..{bench.CODE_MAX}")
     corner = bench.corner_from_environment()
 
-    final, _ = bench.operating_point(corner, CODE_TO, corner.temp, "final")
-    trim = bench.trim_sources(CODE_FROM, CODE_TO, CHANGE_US, bench.RAMP_US)
+    final, _ = bench.operating_point(corner, arguments.to, corner.temp, "final")
+    trim = bench.trim_sources(CODE_FROM, arguments.to, CHANGE_US, bench.RAMP_US)
     data, _ = bench.transient(corner, CODE_FROM, corner.temp, STOP_US, "step",
                               ["v(xdut.byp)"], trim=trim, max_step_us=MAX_STEP_US)
 
