@@ -103,8 +103,10 @@ xcf_2 vref vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xcf_3 vref vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xcf_4 vref vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
-* NMOS bypass: at 0.6 V it keeps 0.4 V of drive at ss, 1.62 V
-xbyp vl byp vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* NMOS bypass: at 0.6 V it keeps 0.4 V of drive at ss, 1.62 V. Its junction
+* leakage is the only one on vref, so the re-close below drives this same
+* switch instead of a second one.
+xbyp vl bgate vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vl pull-down while hold is asserted. W 1 L 1 sinks the output leg's start-up
@@ -113,8 +115,85 @@ xbyp vl byp vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xhold vl hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* -----------------------------------------------------------------------------
+* Bypass re-close on a code change
+* -----------------------------------------------------------------------------
+* Once the start-up bypass has opened, V_REF follows a code change through R_F
+* into C_F and the load (2.5 ms with high R and C), and a move of 16 codes
+* needs over 10 ms to come within 0.1%. An edge of bit 3 or 4 restarts a
+* timer that closes the bypass again for 160 us or more, so C_F follows vl
+* through R_L. A move that changes neither bit is at most 7 codes (14 mV) and
+* settles in about 8 ms through R_F.
+
+* Edge detectors. Each edge kicks a node loaded by an L 40 diode, and the
+* L 0.5 device beside it sinks about 80 times the diode current, so one kick
+* empties the timer at every corner. Rising bits kick through trim3 and
+* trim4, falling bits through sw3 and sw4. A unit of R_F on each node ends the
+* kick within a few us. With the diode alone the node decays only
+* logarithmically and holds the timer for milliseconds when hot.
+xkc3r trim3 kr3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xkc3f sw3   kf3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xkc4r trim4 kr4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xkc4f sw4   kf4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+xkd3r  kr3  kr3 kd3r vss sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd3rb kd3r kr3 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd3f  kf3  kf3 kd3f vss sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd3fb kd3f kf3 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd4r  kr4  kr4 kd4r vss sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd4rb kd4r kr4 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd4f  kf4  kf4 kd4f vss sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd4fb kd4f kf4 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xkb3r kr3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xkb3f kf3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xkb4r kr4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+xkb4f kf4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271
+
+xks3r ktm kr3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks3f ktm kf3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks4r ktm kr4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks4f ktm kf4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Timer, as the start-up bypass timer: about 7 nA from vg into 1.8 pF. It
+* starts empty at power-up and ends near the start-up bypass opening.
+xkt1 kt1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkt2 ktm vg kt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xktc ktm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Bypass gate, high while byp is high or the timer runs. The weak ktm device
+* lifts the threshold as in the start-up timer.
+xkin bypn  byp  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkip bypn  byp  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkna bgate ktm  kn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xknb kn    bypn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkpa bgate ktm  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkpb bgate bypn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * estimated wire loads
 cw_rf vref vss 30f
 cw_sw sw4  vss 5f
+cw_ktm ktm vss 5f
+cw_bgate bgate vss 10f
 
 .ends lazref_trim
