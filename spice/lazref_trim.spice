@@ -125,47 +125,42 @@ xhold vl hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 * through R_L. A move that changes neither bit is at most 7 codes (14 mV) and
 * settles in about 8 ms through R_F.
 
-* Edge detectors. Each edge kicks a node loaded by an L 40 diode, and the
-* L 0.5 device beside it sinks about 80 times the diode current, so one kick
-* empties the timer at every corner. Rising bits kick through trim3 and
-* trim4, falling bits through sw3 and sw4. A unit of R_F on each node ends the
-* kick within a few us. With the diode alone the node decays only
-* logarithmically and holds the timer for milliseconds when hot.
-xkc3r trim3 kr3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xkc3f sw3   kf3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xkc4r trim4 kr4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xkc4f sw4   kf4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Edge detectors. Each edge kicks a node held at vss by two W 1 L 20 devices
+* (about 150 ns with its 0.8 pF), long enough for the W 2 L 0.5 device
+* beside it to empty the timer. Rising bits kick through trim3 and trim4,
+* falling bits through sw3 and sw4. A pull-down on a poly unit made every
+* power-up transient several times slower, and a diode alone let the node
+* decay only logarithmically.
+xkc3r trim3 k3r sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xkc3f sw3   k3f sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xkc4r trim4 k4r sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xkc4f sw4   k4f sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-xkd3r  kr3  kr3 kd3r vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xkd3r  k3r  vdd kd3r vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd3rb kd3r kr3 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xkd3rb kd3r vdd vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd3f  kf3  kf3 kd3f vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xkd3f  k3f  vdd kd3f vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd3fb kd3f kf3 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xkd3fb kd3f vdd vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd4r  kr4  kr4 kd4r vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xkd4r  k4r  vdd kd4r vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd4rb kd4r kr4 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xkd4rb kd4r vdd vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd4f  kf4  kf4 kd4f vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xkd4f  k4f  vdd kd4f vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd4fb kd4f kf4 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xkd4fb kd4f vdd vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xkb3r kr3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271
-xkb3f kf3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271
-xkb4r kr4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271
-xkb4f kf4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271
-
-xks3r ktm kr3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xks3f ktm kf3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xks4r ktm kr4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xks4f ktm kf4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks3r ktm k3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xks3f ktm k3f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xks4r ktm k4r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xks4f ktm k4f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Timer, as the start-up bypass timer: about 7 nA from vg into 1.8 pF. It
 * starts empty at power-up and ends near the start-up bypass opening.
