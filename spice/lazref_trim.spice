@@ -121,16 +121,15 @@ xhold vl hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 * Once the start-up bypass has opened, V_REF follows a code change through R_F
 * into C_F and the load (2.5 ms with high R and C), and a move of 16 codes
 * needs over 10 ms to come within 0.1%. An edge of bit 3 or 4 restarts a
-* timer that closes the bypass again for 160 us or more, so C_F follows vl
-* through R_L. A move that changes neither bit is at most 7 codes (14 mV) and
-* settles in about 8 ms through R_F.
+* timer that closes the bypass again (220 us at slow and 27 C), so C_F
+* follows vl through R_L. A move that changes neither bit is at most 7 codes
+* (14 mV) and settles in about 8 ms through R_F.
 
 * Edge detectors. Each edge kicks a node held at vss by two W 1 L 20 devices
-* (about 150 ns with its 0.8 pF), long enough for the W 2 L 0.5 device
-* beside it to empty the timer. Rising bits kick through trim3 and trim4,
-* falling bits through sw3 and sw4. A pull-down on a poly unit made every
-* power-up transient several times slower, and a diode alone let the node
-* decay only logarithmically.
+* in series, which end the kick in about 0.5 us. In that time the W 2 L 0.5
+* device beside it empties the timer. Rising bits kick through trim3 and
+* trim4, falling bits through sw3 and sw4. A poly pull-down here made every
+* power-up transient about seven times slower.
 xkc3r trim3 k3r sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xkc3f sw3   k3f sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xkc4r trim4 k4r sky130_fd_pr__cap_mim_m3_1 w=20 l=20
