@@ -165,6 +165,12 @@ are given in the next table.
      - 83.5, 77.1 deg at worst
      - 116.9 deg (A2)
      - extracted
+   * - Settling within 0.1% after a code change at 27 C, 16 to 15, 0 and 31 (code_step rows)
+     - at most 10 ms
+     - 0.003, 0.062, 0.063 ms
+     - 0.089 ms at worst
+     - 0.049 ms at worst
+     - extracted
    * - Model against transistors, -40 to 125 C (model)
      - at most 1 mV
      - 0.097 mV
@@ -257,10 +263,13 @@ are 1.049, 2.024, 4.008, 8.014 and 16.022 LSB, and M8 is 284.015 LSB.
 The tester reads V_REF at code 16 and 27 C, sends the reading in units of
 10 uV with even parity and pulses start. After 33 clock cycles the logic
 asserts valid with the code, or fail. A tie keeps the lower code. The code
-is applied to trim0..4, and V_REF must be read again no sooner than 10 ms
-later, because after the bypass has opened V_REF follows a code change
+is applied to trim0..4, and V_REF is read again 10 ms later. An edge of
+trim bit 3 or 4 closes the filter's bypass again for about 220 us (slow,
+27 C), so C_F follows vl through R_L and the largest moves (16 to 0 and 16
+to 31) settle within 0.1% in 47 to 89 us over the corners (rows
+code_step_down and code_step_up). A move that changes neither bit follows
 through R_F and C_F (about 2 ms at tt and 2.5 ms with high resistors and
-capacitors).
+capacitors) and settles in about 8 ms at slow.
 
 `make trim CORNER=c SAMPLE=k` runs the procedure on a simulated die of the
 extracted core (`sweeps/trim.toml`): it reads V_REF at code 16, computes the
