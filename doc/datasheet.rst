@@ -1,6 +1,6 @@
-======================================================
+=======================================================
 Lazref 600 mV curvature-compensated reference datasheet
-======================================================
+=======================================================
 
 1. Description
 ==============
@@ -279,19 +279,22 @@ sample k of the sign-off draw. It exits non-zero when the logic raises fail
 or the verify reading lies outside 600 mV +-0.3%. The recorded runs are
 given in the next table.
 
-=========================== ========== ==== =========== =========
-Command                     Reading    Code Verify      Settling
-=========================== ========== ==== =========== =========
-make trim CORNER=tt         599.318 mV 16   599.318 mV  no step
-make trim SAMPLE=1          608.193 mV 12   600.110 mV  5.17 ms
-make trim SAMPLE=2          597.477 mV 17   599.519 mV  2.44 ms
-make trim CORNER=slow       599.579 mV 16   599.579 mV  no step
-make trim CORNER=fast       599.059 mV 16   599.059 mV  no step
-=========================== ========== ==== =========== =========
+=================================== ========== ==== ========== ========
+Command                             Reading    Code Verify     Settling
+=================================== ========== ==== ========== ========
+make trim CORNER=tt SAMPLE=0        599.318 mV 16   599.318 mV no step
+make trim CORNER=tt SAMPLE=2, die 1 604.024 mV 14   599.918 mV 0.030 ms
+make trim CORNER=tt SAMPLE=2, die 2 597.991 mV 17   600.035 mV 2.445 ms
+=================================== ========== ==== ========== ========
 
-Over dies 1 to 32 at tt (`make trim SAMPLE=32`), 31 verified from 598.949
-to 601.007 mV and die 32, which reads 569.336 mV at code 16, was refused by
-the logic as it must be.
+The move of die 2 changes neither bit 3 nor bit 4, so it settles through
+R_F. Before the bypass re-close on code changes (design note 1.39), the same
+procedure also passed at slow and fast without mismatch (599.579 and
+599.059 mV at code 16), and over dies 1 to 32 at tt (`make trim SAMPLE=32`)
+31 dies verified from 598.949 to 601.007 mV and die 32, which read
+569.336 mV at code 16, was refused by the logic as it must be. The mismatch
+draws of those runs were dealt to a netlist without the re-close devices,
+so their die numbers name other dies than today's.
 
 6. Output resistance and load
 =============================
