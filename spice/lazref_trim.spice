@@ -103,10 +103,8 @@ xcf_2 vref vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xcf_3 vref vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xcf_4 vref vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
-* NMOS bypass: at 0.6 V it keeps 0.4 V of drive at ss, 1.62 V. Its junction
-* leakage is the only one on vref, so the re-close below drives this same
-* switch instead of a second one.
-xbyp vl bgate vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* NMOS bypass: at 0.6 V it keeps 0.4 V of drive at ss, 1.62 V
+xbyp vl byp vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vl pull-down while hold is asserted. W 1 L 1 sinks the output leg's start-up
@@ -115,79 +113,8 @@ xbyp vl bgate vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xhold vl hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* -----------------------------------------------------------------------------
-* Bypass re-close on a code change
-* -----------------------------------------------------------------------------
-* Once the start-up bypass has opened, V_REF follows a code change through R_F
-* into C_F and the load (2.5 ms with high R and C), and a move of 16 codes
-* needs over 10 ms to come within 0.1%. An edge of bit 3 or 4 restarts a
-* timer that closes the bypass again (220 us at slow and 27 C), so C_F
-* follows vl through R_L. A move that changes neither bit is at most 7 codes
-* (14 mV) and settles in about 8 ms through R_F.
-
-* Edge detectors. Each edge kicks a node held at vss by two W 1 L 20 devices
-* in series, which end the kick in about 0.5 us. In that time the W 2 L 0.5
-* device beside it empties the timer. Rising bits kick through trim3 and
-* trim4, falling bits through sw3 and sw4. A poly pull-down here made every
-* power-up transient about seven times slower.
-xkc3r trim3 k3r sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xkc3f sw3   k3f sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xkc4r trim4 k4r sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xkc4f sw4   k4f sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-xkd3r  k3r  vdd kd3r vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd3rb kd3r vdd vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd3f  k3f  vdd kd3f vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd3fb kd3f vdd vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd4r  k4r  vdd kd4r vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd4rb kd4r vdd vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd4f  k4f  vdd kd4f vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkd4fb kd4f vdd vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-xks3r ktm k3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xks3f ktm k3f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xks4r ktm k4r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xks4f ktm k4f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Timer, as the start-up bypass timer: about 7 nA from vg into 1.8 pF. It
-* starts empty at power-up and ends near the start-up bypass opening.
-xkt1 kt1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkt2 ktm vg kt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xktc ktm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* Bypass gate, high while byp is high or the timer runs. The weak ktm device
-* lifts the threshold as in the start-up timer.
-xkin bypn  byp  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkip bypn  byp  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-xkna bgate ktm  kn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xknb kn    bypn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkpa bgate ktm  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkpb bgate bypn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * estimated wire loads
 cw_rf vref vss 30f
 cw_sw sw4  vss 5f
-cw_ktm ktm vss 5f
-cw_bgate bgate vss 10f
 
 .ends lazref_trim
