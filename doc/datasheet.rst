@@ -167,9 +167,9 @@ are given in the next table.
      - extracted
    * - Settling within 0.1% after a code change at 27 C, 16 to 15, 0 and 31 (code_step rows)
      - at most 10 ms
-     - 0.003, 0.062, 0.063 ms
-     - 0.089 ms at worst
-     - 0.049 ms at worst
+     - 2.22, 7.99, 7.66 ms
+     - 10.09 ms (to 0), missed; 9.69 ms (to 31)
+     - 6.15, 5.90 ms (to 0, to 31)
      - extracted
    * - Model against transistors, -40 to 125 C (model)
      - at most 1 mV
@@ -254,7 +254,8 @@ of I_REF and the units carry 1, 2, 4, 8 and 16 three-hundredths, so code 16
 is nominal and one step is 0.33%. Readings at code 16 from 570.29 to
 635.07 mV trim to within 0.20% by the law. The fail threshold of 0.20%
 leaves room for the units' own error (budget 0.08%) inside the
-specification's 0.3%. The units measured in the model's mirror run at tt
+specification's 0.3%. Under mismatch the units' error at the major carry
+(code 16 to 15) can exceed that budget (design note 1.40). The units measured in the model's mirror run at tt
 are 1.049, 2.024, 4.008, 8.014 and 16.022 LSB, and M8 is 284.015 LSB.
 
 5.2 Procedure
@@ -263,13 +264,14 @@ are 1.049, 2.024, 4.008, 8.014 and 16.022 LSB, and M8 is 284.015 LSB.
 The tester reads V_REF at code 16 and 27 C, sends the reading in units of
 10 uV with even parity and pulses start. After 33 clock cycles the logic
 asserts valid with the code, or fail. A tie keeps the lower code. The code
-is applied to trim0..4, and V_REF is read again 10 ms later. An edge of
-trim bit 3 or 4 closes the filter's bypass again for about 220 us (slow,
-27 C), so C_F follows vl through R_L and the largest moves (16 to 0 and 16
-to 31) settle within 0.1% in 47 to 89 us over the corners (rows
-code_step_down and code_step_up). A move that changes neither bit follows
+is applied to trim0..4, and V_REF must be read again no sooner than 10 ms
+later, because after the bypass has opened V_REF follows a code change
 through R_F and C_F (about 2 ms at tt and 2.5 ms with high resistors and
-capacitors) and settles in about 8 ms at slow.
+capacitors). The largest moves settle within 0.1% in 7.99 ms (16 to 0) and
+7.66 ms (16 to 31) at tt, but the move to 0 takes 10.09 ms at slow, so at
+slow a die that needs code 0 is read just outside 0.1% of its final value,
+well within the 0.3% window (rows code_step_down and code_step_up, design
+note 1.39).
 
 `make trim CORNER=c SAMPLE=k` runs the procedure on a simulated die of the
 extracted core (`sweeps/trim.toml`): it reads V_REF at code 16, computes the
@@ -279,22 +281,19 @@ sample k of the sign-off draw. It exits non-zero when the logic raises fail
 or the verify reading lies outside 600 mV +-0.3%. The recorded runs are
 given in the next table.
 
-=================================== ========== ==== ========== ========
-Command                             Reading    Code Verify     Settling
-=================================== ========== ==== ========== ========
-make trim CORNER=tt SAMPLE=0        599.318 mV 16   599.318 mV no step
-make trim CORNER=tt SAMPLE=2, die 1 604.024 mV 14   599.918 mV 0.030 ms
-make trim CORNER=tt SAMPLE=2, die 2 597.991 mV 17   600.035 mV 2.445 ms
-=================================== ========== ==== ========== ========
+=========================== ========== ==== =========== =========
+Command                     Reading    Code Verify      Settling
+=========================== ========== ==== =========== =========
+make trim CORNER=tt         599.318 mV 16   599.318 mV  no step
+make trim SAMPLE=1          608.193 mV 12   600.110 mV  5.17 ms
+make trim SAMPLE=2          597.477 mV 17   599.519 mV  2.44 ms
+make trim CORNER=slow       599.579 mV 16   599.579 mV  no step
+make trim CORNER=fast       599.059 mV 16   599.059 mV  no step
+=========================== ========== ==== =========== =========
 
-The move of die 2 changes neither bit 3 nor bit 4, so it settles through
-R_F. Before the bypass re-close on code changes (design note 1.39), the same
-procedure also passed at slow and fast without mismatch (599.579 and
-599.059 mV at code 16), and over dies 1 to 32 at tt (`make trim SAMPLE=32`)
-31 dies verified from 598.949 to 601.007 mV and die 32, which read
-569.336 mV at code 16, was refused by the logic as it must be. The mismatch
-draws of those runs were dealt to a netlist without the re-close devices,
-so their die numbers name other dies than today's.
+Over dies 1 to 32 at tt (`make trim SAMPLE=32`), 31 verified from 598.949
+to 601.007 mV and die 32, which reads 569.336 mV at code 16, was refused by
+the logic as it must be.
 
 6. Output resistance and load
 =============================

@@ -89,8 +89,8 @@ The project's own rows are given in the next table, from the same run.
 | startup_overshoot, peak above final | at most 5% | 0.003 to 0.081% | 0.131% (fast, 125 C) | extracted |
 | startup_offset, adverse A0 and release offsets | at most 200 us | 117.6 to 118.8 us | 155.0 us (slow, 125 C) | extracted |
 | startup_offset_overshoot | at most 5% | 0.004 to 0.109% | 0.186% (fast, 125 C) | extracted |
-| code_step, 0.1% after code 16 to 15 | at most 10 ms | 0.003 ms | | extracted |
-| code_step_down and code_step_up, 16 to 0 and 16 to 31, at 27 C | at most 10 ms | 0.062 and 0.063 ms | 0.089 ms (slow) | extracted |
+| code_step, 0.1% after code 16 to 15 | at most 10 ms | 2.22 ms | | extracted |
+| code_step_down and code_step_up, 16 to 0 and 16 to 31, at 27 C | at most 10 ms | 7.99 and 7.66 ms | 10.09 ms (slow, to 0), **missed** | extracted |
 | amp_margin, least output margin of A0 to A2 | at least 50 mV | 441.2 mV | 132.8 mV (slow) | extracted |
 | stability_a1_cold_high, A1 at 1.98 V and -40 C | at least 45 deg | | 48.2 deg (fast) | extracted |
 
@@ -172,10 +172,10 @@ step is 0.33%. The production procedure reads V_REF at code 16 and 27 C in
 units of 10 uV, computes the code with `rtl/lazref_trim_calc.sv`, applies it
 and verifies. The logic fails a reading whose best code leaves more than
 0.20% of predicted error, or whose parity is wrong, so valid readings run
-from 570.29 to 635.07 mV. An edge of trim bit 3 or 4 closes the output
-filter's bypass again for about 200 us, so even the largest moves settle
-within 0.1 ms, and smaller ones follow through the filter (about 2 ms time
-constant). The procedure waits 10 ms before the verify reading. `python3 -m lazref.trim READING_MV` gives the code for
+from 570.29 to 635.07 mV. The verify reading must wait 10 ms after the
+code change, because V_REF follows the change through the output filter
+(about 2 ms time constant). The move from 16 to 0 takes 10.09 ms at slow,
+so that row stands in `signoff/pending` (design notes 1.39). `python3 -m lazref.trim READING_MV` gives the code for
 a reading, and `make trim CORNER=tt SAMPLE=k` runs the whole procedure on a
 simulated die (datasheet section 5). `benches/trim_logic_tb.sv` is the
 logic's self-checking testbench, and `flow/` holds the stock OpenROAD flow's
