@@ -264,7 +264,8 @@ logic bench and the datasheet.
      - minor
      - The fail threshold is lowered to a residual of 36,000 (0.20%), so
        every valid reading trims within 0.20% by the law plus the units'
-       0.08%. Ties keep the lower code.
+       0.08%. Ties keep the lower code. Under mismatch the units' error at
+       the major carry can pass 0.08% (design notes 1.40).
      - trim_logic bench: the last passing and first failing readings at
        both ends (57,029 and 57,028, 63,507 and 63,508), the tie at 57,600
        and every reading with its parity against the law written in the
