@@ -119,7 +119,7 @@ are given in the next table.
      - extracted
    * - Worst box TC of 20 mismatch samples (tc_mismatch)
      - at most 60 ppm/C
-     - 107.1 ppm/C, missed
+     - 106.5 ppm/C, missed
      -
      -
      - extracted
@@ -156,14 +156,14 @@ are given in the next table.
    * - Start-up circuit current once the core runs (startup_idle)
      - at most 50 nA
      - 23.1 nA
-     -
+     - 21.3 nA
      - 26.2 nA
      - extracted
    * - Phase margin of the A0, A1 and A2 loops (stability)
      - at least 45 deg
      - 88.1, 79.5, 117.3 deg
-     - 83.5, 77.1 deg at worst
-     - 116.9 deg (A2)
+     - 83.5, 77.1, 117.4 deg
+     - 92.0, 87.2, 116.9 deg
      - extracted
    * - Settling within 0.1% after a code change at 27 C, 16 to 15, 0 and 31 (code_step rows)
      - at most 10 ms
@@ -178,11 +178,9 @@ are given in the next table.
      - 0.081 mV
      - model against extracted
 
-The box TC of the slow and fast corners in this table comes from the model
-bench's transistor sweep (`signoff sim signoff/lazref.toml model`), which
-runs the same sweep as the tc bench. tc_mismatch is missed by one sample of
-20 (sample 1) and stands in the project's pending list with its attempts.
-The stretch TC of 10 ppm/C is met at tt.
+tc_mismatch is missed by one sample of 20 (sample 1) and stands in the
+project's pending list with its attempts, as does code_step_down at slow
+(section 5.2). The stretch TC of 10 ppm/C is met at tt.
 
 The trim logic and its flow are judged by the rows in the next table
 (`signoff sim signoff/lazref.toml trim_logic flow`, no process corner).

@@ -283,7 +283,8 @@ logic bench and the datasheet.
      - One extracted run of each bench kind was timed. Magic's netlist ran
        the function bench 6.6 times slower than the schematic, so the
        simulated netlist merges identical parallel fingers.
-     - the CI log's time. The whole run of the three configurations took 16 minutes on 8 cores.
+     - the CI log's time. The whole run of the three configurations took 32 minutes on 8 cores,
+       over the 30-minute aim (the model bench and its planted fault add about 10).
    * - 22
      - A2's output sat 10 mV inside the amplifier's range at fast and vn
        20 mV above its floor at slow.

@@ -43,9 +43,11 @@ opens at least 160 us later, once V_REF has settled.
 ## 2. Results
 
 The table below gives each row with its figure from the whole sign-off run
-of this revision (`make test`, which runs every configuration in `signoff/`;
-the run that made these figures took 16 minutes on 8 cores). Unless the
-source says schematic, every figure comes from the whole circuit with the
+of this revision (`make test`, which runs every configuration in `signoff/`).
+That run, `.ci/run` on a clean clone with an empty HOME, took 32 minutes on
+8 cores, over the 30-minute aim. The rows of `signoff/lazref.toml` took 21
+minutes and its three faults 7, because the divider fault reruns the model
+bench at every corner. Unless the source says schematic, every figure comes from the whole circuit with the
 core extracted from its layout (capacitance only, parallel fingers merged)
 and the other blocks on their schematics, simulated with junction areas and
 estimated wire loads. The noise figures come from .noise with the poly
@@ -60,8 +62,8 @@ is ss at 1.62 V and -40 C with high resistors and capacitors, fast is ff at
 | function, untrimmed V_REF at code 16 | 570 to 630 mV | 599.34 mV | 598.86 mV (fast) | extracted |
 | vref, trimmed V_REF at 27 C | 598.2 to 601.8 mV | 599.32 mV | 599.06 mV (fast) | extracted |
 | vref_mismatch, 20 samples at tt | 598.2 to 601.8 mV | 598.97 to 600.95 mV | | extracted |
-| tc, box method, -40 to 125 C | at most 25 ppm/C | 6.78 ppm/C | 11.98 ppm/C (slow) | extracted |
-| tc_mismatch, 20 samples at tt | at most 60 ppm/C | 9.8 to 107.1 ppm/C, **missed** by sample 1 | | extracted |
+| tc, box method, -40 to 125 C | at most 25 ppm/C | 6.78 ppm/C | 9.22 ppm/C (slow) | extracted |
+| tc_mismatch, 20 samples at tt | at most 60 ppm/C | 6.6 to 106.5 ppm/C, **missed** by sample 1 | | extracted |
 | tc_stretch (stretch) | at most 10 ppm/C | 6.78 ppm/C | | extracted |
 | noise_1k into 10 pF | at most 500 nV/rtHz | 244.0 nV/rtHz | 244.0 nV/rtHz (tt) | extracted, .noise |
 | noise_1k_schematic into 10 pF | at most 500 nV/rtHz | 244.0 nV/rtHz | 244.0 nV/rtHz (tt) | schematic, .noise |
