@@ -104,7 +104,8 @@ caught: the layout fault by LVS, the start-up fault by startup_overshoot,
 the divider fault (one unit short in D's divider) by the model row, and the
 logic fault (a tie that keeps the higher code) by the trim logic bench.
 tc_mismatch is missed by one sample of 20 and stands in `signoff/pending`
-with its figure and the attempts made.
+with its figure and the attempts made, as does code_step_down, missed at
+slow by 0.09 ms (design notes 1.39).
 
 ## 3. Set-up
 
