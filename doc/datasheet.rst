@@ -311,15 +311,18 @@ C_F and slows the settling after a code change and at start-up.
 ===========
 
 At power-up the start-up circuit pulls vg down until the drop across R0
-shows that Q1 conducts, about 7 us after the end of a 10 us ramp at tt. It
-holds vl, and vref through the closed bypass, at vss for an RC delay of
-35 us at tt (27 to 44 us over the corners) after that release, so the
+shows that Q1 conducts, about 7 us after the end of a 10 us ramp at tt (a
+supply-ramp transient of the whole circuit with the extracted core, run with
+the bench helpers outside signoff). It holds vl, and vref through the closed
+bypass, at vss for an RC delay of 35 us at tt (27 to 44 us over the
+corners, the model bench's start-up leaf runs) after that release, so the
 surplus of the output leg while vg is pulled down never reaches C_F. C_F
-then charges through R_L, with a time constant of 15 us at tt, and the
-bypass opens at least 160 us later, once V_REF has settled. V_REF reaches
-1% of its final value 118 to 120 us after the start of the ramp at tt and
-within 156 us at every corner and temperature, with an overshoot of at most
-0.19%. Once the core runs, the start-up circuit draws at most 26 nA.
+then charges through R_L, with a time constant of 15 us at tt (R_L and C_F
+from the same runs), and the bypass opens at least 160 us later, once V_REF
+has settled. In the whole run (extracted), V_REF reaches 1% of its final
+value 118 to 120 us after the start of the ramp at tt and within 156 us at
+every corner and temperature, with an overshoot of at most 0.19%. Once the
+core runs, the start-up circuit draws at most 26 nA.
 
 8. Model
 ========
@@ -392,7 +395,8 @@ error at code 31, 27 C        0.023 mV  0.026 mV  0.019 mV
 start-up to 1% (model)        112.9 us  139.6 us  89.0 us
 ============================= ========= ========= =========
 
-The supply term is not compared by a row. At tt the model moves by 0.125 mV
+The supply term is not compared by a row. At tt the model, with the
+parameters of the `make sweeps` run, moves by 0.125 mV
 from 1.62 to 1.8 V and by 0.125 mV from 1.8 to 1.98 V (0.69 mV/V, a
 rejection of 63 dB at DC), against 63.2 dB at 10 Hz in the psrr bench's
 sweep on the extracted core (`make plots`).
