@@ -192,7 +192,7 @@ def main():
         "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
     code = bench.trimmed_code(corner)
-    temps, vref, _ = tempsweep.vref_sweep(corner, code)
+    temps, vref, _, _ = tempsweep.vref_sweep(corner, code)
     predicted = model.model_points(corner.workdir, image,
                                    [(corner.vdd, temp, code) for temp in temps], "model_sweep")
     error = (predicted["vref"] - vref) * 1e3

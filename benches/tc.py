@@ -45,20 +45,25 @@ def main():
     corner = mismatch_group(bench.corner_from_environment())
     code = trimmed_code(corner)
 
-    temps, vref, _ = tempsweep.vref_sweep(corner, code)
+    temps, vref, _, filter_drops = tempsweep.vref_sweep(corner, code)
 
     # measured curve, for the datasheet plots
     np.savetxt(corner.workdir / "curve.txt", np.column_stack((temps, vref)),
                fmt="%.9g", header="temp vref", comments="")
 
-    for temp, value in zip(temps, vref):
+    print("#    temp     V_REF    vl - vref")
+    for temp, value, drop in zip(temps, vref, filter_drops):
         if temp % 5 != 0:
             continue
-        print(f"# {temp:7.1f} C  {value * 1e3:9.4f} mV")
+        print(f"# {temp:7.1f} C  {value * 1e3:9.4f} mV  {drop * 1e6:8.2f} uV")
     emit("code", code, "{:d}")
     emit("vref_min_mv", vref.min() * 1e3)
     emit("vref_max_mv", vref.max() * 1e3)
     emit("tc_ppm", measure.box_tc_ppm(temps, vref), "{:.3f}")
+
+    # Leakage into vref shifts it across R_F (32 MOhm), and trim at 27 C
+    # leaves only the change from there
+    emit("leak_bend_uv", measure.leakage_bend(temps, filter_drops) * 1e6, "{:.2f}")
 
     # End-to-end slope with its sign, which adds up over mismatch sources
     # where the box figure does not

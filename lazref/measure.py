@@ -293,6 +293,24 @@ def box_tc_ppm(temps, values):
     return float((value.max() - value.min()) / (mean * temperature_span) * 1e6)
 
 
+def leakage_bend(temps, drops, reference=27.0):
+    """Largest change of a drop from its value at the reference temperature.
+
+    drops is the voltage across R_F (vl - vref) at each temperature. Leakage
+    into vref shifts it, and trim at the reference temperature removes only
+    the shift there. The answer is signed, the change of largest magnitude,
+    in the units of drops. The reference must be one of the temperatures.
+    """
+    temperature = _real_array("temps", temps, minimum=2)
+    drop = _real_array("drops", drops, minimum=2)
+    _same_length(("temps", temperature), ("drops", drop))
+    at_reference = np.flatnonzero(temperature == reference)
+    if len(at_reference) != 1:
+        raise ValueError(f"temps: needs exactly one point at {reference:g} C")
+    change = drop - drop[at_reference[0]]
+    return float(change[np.argmax(np.abs(change))])
+
+
 def settling_time(t, v, final, tolerance, t_start=0.0):
     """Time from t_start until v stays within tolerance * |final| of final.
 

@@ -27,7 +27,7 @@ GROUPS = {
     "mirrors":   [("lazref_core", r"xm|xd[4-7]$"),
                   ("lazref_trim", r"x[suc]\d")],
     "other":     [("lazref_divider", r"xmcb_\d$|xrb_|xcc"),
-                  ("lazref_trim", r"xi[np]\d|xrf_|xcf_|xbyp$|xhold$"),
+                  ("lazref_trim", r"xi[np]\d|xrf_|xcf_|xbyp$|xbypc$|xhold$"),
                   (TOP, r"xstart$")],
 }
 

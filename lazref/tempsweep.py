@@ -21,6 +21,8 @@ TEMP_STEP_COLD = 5.0
 TEMP_START     = 25.0
 MOST_REPLACED  = 3
 SWEEP_OPTIONS  = ".options reltol=1e-6"
+FILTER_DROP_LINES = "\n".join(["let filter_drop_op = v(xdut.vl) - v(vref)",
+                               "echo RESULT filter_drop $&filter_drop_op"])
 
 
 def false_points(temps, values, vdd, spike=SPIKE_V):
@@ -50,10 +52,12 @@ def sweep(corner, code, seeds, step_hot, step_cold, name):
         "set wr_vecnames",
         f"dc temp {TEMP_START:g} {TEMP_HIGH:g} {step_hot:g}",
         "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
-        f"wrdata {name}_hot.txt v(vref) core_drop",
+        "let filter_drop = v(xdut.vl) - v(vref)",
+        f"wrdata {name}_hot.txt v(vref) core_drop filter_drop",
         f"dc temp {TEMP_START:g} {TEMP_LOW:g} {-step_cold:g}",
         "let core_drop = v(xdut.r0_top) - v(xdut.r0_bottom)",
-        f"wrdata {name}_cold.txt v(vref) core_drop",
+        "let filter_drop = v(xdut.vl) - v(vref)",
+        f"wrdata {name}_cold.txt v(vref) core_drop filter_drop",
     ])
     # At the default reltol of 1e-3 each point may stop as soon as Newton's
     # step is under 0.6 mV, and a sweep of small steps then drifts along a
@@ -75,6 +79,7 @@ def sweep(corner, code, seeds, step_hot, step_cold, name):
              *false_points(hot["temp-sweep"], hot["v(vref)"], corner.vdd)]
     vref = np.concatenate((cold["v(vref)"][::-1], hot["v(vref)"][1:]))
     drops = np.concatenate((cold["core_drop"][::-1], hot["core_drop"][1:]))
+    filter_drops = np.concatenate((cold["filter_drop"][::-1], hot["filter_drop"][1:]))
 
     # a point where the core sits in its zero state is false as well
     for temp, drop in zip(temps, drops):
@@ -82,12 +87,12 @@ def sweep(corner, code, seeds, step_hot, step_cold, name):
             bench.check_core_running(drop, temp, "sweep")
         except BenchError:
             false.append(float(temp))
-    return temps, vref, drops, sorted(set(false))
+    return temps, vref, drops, filter_drops, sorted(set(false))
 
 
 def vref_sweep(corner, code):
-    """V_REF and the R0 drop of the whole circuit at one code from -40 to
-    125 C, with no false point left."""
+    """V_REF, the R0 drop and the drop across R_F (vl - vref) of the whole
+    circuit at one code from -40 to 125 C, with no false point left."""
     # Two sweeps outwards from the settled state at 25 C. Steps of 1 C keep
     # each hot point close to the last, because a wide Newton step can throw
     # the kit's poly model into overflow. Below 25 C every point needs some
@@ -95,8 +100,8 @@ def vref_sweep(corner, code):
     # cold side takes 5 C steps. The curve is smooth there, and a 5 C grid
     # moves its extremes by well under 1 uV.
     seeds, _ = bench.settled_state(corner, code, TEMP_START, "sweep")
-    temps, vref, drops, false = sweep(corner, code, seeds, TEMP_STEP_HOT, TEMP_STEP_COLD,
-                                      "sweep")
+    temps, vref, drops, filter_drops, false = sweep(corner, code, seeds, TEMP_STEP_HOT,
+                                                    TEMP_STEP_COLD, "sweep")
 
     # A point outside the rails, off its neighbours or with the core stopped
     # is a false state of the kit's poly model or of the sweep's path. The
@@ -105,8 +110,9 @@ def vref_sweep(corner, code):
     if false:
         print(f"# false points at {', '.join(f'{temp:g}' for temp in false)} C, "
               "sweeping again on a finer grid")
-        temps, vref, drops, false = sweep(corner, code, seeds, TEMP_STEP_HOT / 2,
-                                          TEMP_STEP_COLD / 5, "sweep_fine")
+        temps, vref, drops, filter_drops, false = sweep(corner, code, seeds,
+                                                        TEMP_STEP_HOT / 2,
+                                                        TEMP_STEP_COLD / 5, "sweep_fine")
 
     # A point that both paths leave false is taken from an operating point
     # seeded by a supply ramp at that temperature, as the vref bench reads
@@ -117,11 +123,14 @@ def vref_sweep(corner, code):
                              + ", ".join(f"{temp:g}" for temp in false) + " C")
         for temp in false:
             index = int(np.flatnonzero(temps == temp)[0])
-            point, _ = bench.operating_point(corner, code, temp, f"point_{index}")
+            point, log = bench.operating_point(corner, code, temp, f"point_{index}",
+                                               extra=FILTER_DROP_LINES)
             print(f"# {temp:g} C from a ramp-seeded operating point: "
                   f"{point['vref'] * 1e3:.4f} mV")
             vref[index] = point["vref"]
             drops[index] = point["core_drop"]
+            filter_drops[index] = bench.results(log, ["filter_drop"],
+                                                f"point_{index}")["filter_drop"]
         left = false_points(temps, vref, corner.vdd)
         if left:
             raise BenchError("false points after the operating points, at "
@@ -129,4 +138,4 @@ def vref_sweep(corner, code):
 
     for temp, drop in zip(temps, drops):
         bench.check_core_running(drop, temp, f"sweep at {temp:g} C")
-    return temps, vref, drops
+    return temps, vref, drops, filter_drops

@@ -107,6 +107,13 @@ xcf_4 vref vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xbyp vl byp vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Leakage cancel. The bypass switch's junction on vref sinks 7 pA to the
+* substrate at 125 C, 0.22 mV across R_F. The same diffusion as p+ in an
+* n-well at vdd sources 1.0 to 1.04 times that from 80 to 125 C, so a PMOS of
+* the switch's size across R_F, held off with its gate at vdd, returns it.
+xbypc vref vdd vl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * vl pull-down while hold is asserted. W 1 L 1 sinks the output leg's start-up
 * surplus with vl under 0.1 V. Any current on vl adds to R_L's. Off, L 1
 * keeps its leakage at ff and 125 C near 20 pA (V_REF moves 5 uV).

@@ -15,6 +15,7 @@ from lazref.measure import (
     read_raw_final,
     window_mean,
     box_tc_ppm,
+    leakage_bend,
     falling_time,
     integrated_noise,
     loop_phase_lf,
@@ -608,3 +609,35 @@ def test_falling_time_without_a_fall_fails():
         falling_time(t, np.zeros_like(t), 0.9)
     with pytest.raises(ValueError):
         falling_time(t[:5], np.zeros(6), 0.9)
+
+
+# -----------------------------------------------------------------------------
+# Leakage bend across R_F
+# -----------------------------------------------------------------------------
+
+def test_leakage_bend_hot_rise():
+    temps = [-40.0, 27.0, 90.0, 125.0]
+    drops = [1e-6, 1e-6, 11e-6, 241e-6]
+    assert leakage_bend(temps, drops) == pytest.approx(240e-6, rel=1e-12)
+    assert leakage_bend(temps[::-1], drops[::-1]) == pytest.approx(240e-6, rel=1e-12)
+
+
+def test_leakage_bend_keeps_sign_and_picks_largest_either_order():
+    temps = [-40.0, 27.0, 125.0]
+    assert leakage_bend(temps, [-50e-6, 0.0, 20e-6]) == pytest.approx(-50e-6, rel=1e-12)
+    assert leakage_bend(temps, [20e-6, 0.0, -50e-6]) == pytest.approx(-50e-6, rel=1e-12)
+    assert leakage_bend(temps, [-20e-6, 0.0, 50e-6]) == pytest.approx(50e-6, rel=1e-12)
+
+
+def test_leakage_bend_needs_the_reference_point():
+    with pytest.raises(ValueError):
+        leakage_bend([-40.0, 125.0], [0.0, 1e-6])
+    with pytest.raises(ValueError):
+        leakage_bend([27.0, 27.0, 125.0], [0.0, 0.0, 1e-6])
+
+
+def test_leakage_bend_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        leakage_bend([27.0, 125.0], [0.0, float("nan")])
+    with pytest.raises(ValueError):
+        leakage_bend([27.0, 125.0], [0.0])
