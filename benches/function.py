@@ -35,7 +35,7 @@ def output_range_margins(corner, point):
     80 dB or more."""
     levels = np.round(np.arange(LEVEL_EDGE, corner.vdd - LEVEL_EDGE + 1e-9, LEVEL_STEP), 6)
     body = [f"vsupply vdd 0 dc {point['vdd']:.6g}",
-            f"vbias vbp 0 dc {point['vg']:.6g}"]
+            f"vbias vbp 0 dc {point['vbp']:.6g}"]
     for amplifier, _, _, _ in AMPLIFIERS:
         common = point[f"{amplifier}_cm"]
         body += [f"vin_{amplifier} inp_{amplifier} 0 dc {common:.6g} ac 1",
@@ -99,6 +99,8 @@ def main():
         "echo RESULT v_e_c $&v_e_c",
         "let v_g = v(xdut.vg)",
         "echo RESULT vg $&v_g",
+        "let v_bp = v(xdut.vbp)",
+        "echo RESULT vbp $&v_bp",
         "let v_dd = v(vdd)",
         "echo RESULT vdd $&v_dd",
     ] + [line for amplifier, output, positive, negative in AMPLIFIERS for line in (
@@ -130,6 +132,7 @@ def main():
     emit("v_b_minus_a_mv", mid["v_b_a"] * 1e3)
     emit("v_e_minus_c_mv", mid["v_e_c"] * 1e3)
     emit("vg_v", mid["vg"])
+    emit("vbp_v", mid["vbp"])
     emit("supply_ua", mid["supply"] * 1e6)
     margins = output_range_margins(corner, mid)
     for amplifier, _, _, _ in AMPLIFIERS:

@@ -169,8 +169,8 @@ def startup_parameters(corner, point, gates, parameters):
     def at_corner(values):
         return float(np.interp(corner.temp, TEMPS, values))
 
-    delay = model.hold_delay(corner, at_corner(gates["vg"]), at_corner(point.v_b),
-                             at_corner(point.v_q0))
+    delay = model.hold_delay(corner, at_corner(gates["vg"]), at_corner(gates["vbp"]),
+                             at_corner(point.v_b), at_corner(point.v_q0))
     capacitance = model.filter_capacitance(corner)
     load = parameters["RL"] * (1.0 + parameters["RL_TC"] * (corner.temp - TEMP_NOMINAL))
     tau = load * (capacitance + bench.LOAD_PF * 1e-12)

@@ -26,8 +26,8 @@ GROUPS = {
     "a1_a2":     [(TOP, r"xa[12]$")],
     "mirrors":   [("lazref_core", r"xm|xd[4-7]$"),
                   ("lazref_trim", r"x[suc]\d")],
-    "other":     [("lazref_divider", r"xmcb_\d$|xrb_|xcc"),
-                  ("lazref_trim", r"xi[np]\d|xrf_|xcf_|xbyp$|xhold$"),
+    "other":     [("lazref_divider", r"xmcb_\d$|xrb_|xcc|xb[gnp]_"),
+                  ("lazref_trim", r"xi[np]\d|xrf_|xcf_|xbyp$|xhold$|xk"),
                   (TOP, r"xstart$")],
 }
 

@@ -40,7 +40,7 @@ LOAD_CODE = 16
 CORE_PORTS = ["vdd", "vss", "vg", "vcas", "vn", "vf", "a", "r0_top", "r0_bottom",
               "c", "d", "e", "f", "a_tap", "b_tap", "vl"]
 DIVIDER_PORTS = ["vdd", "vss", "vg", "vcas", "vn", "vf", "c", "d", "e", "f",
-                 "c_tap", "e_tap", "f_tap"]
+                 "c_tap", "e_tap", "f_tap", "vbp"]
 DEVICE_CELL = re.compile(r"\bsky130_fd_pr__(\w+)", re.IGNORECASE)
 
 
@@ -305,7 +305,7 @@ def mirror_run(corner, point, supply):
     body.append("vmvg_trim vg vg_trim 0")
     body.append("xcore vdd 0 vg_core vcas vn_core vf_core a r0_top 0 c d e f 0 0 vl "
                 "lazref_core_mirrors")
-    body.append("xdiv vdd 0 vg_div vcas vn_div vf_div dc dd de df dct det dft lazref_divider")
+    body.append("xdiv vdd 0 vg_div vcas vn_div vf_div dc dd de df dct det dft vbp lazref_divider")
     # The code 0 copy drives vref on its own, so its two ports give the
     # leakage of the trim leaf into vl and into vref.
     for code in codes:
@@ -313,17 +313,18 @@ def mirror_run(corner, point, supply):
         body.append(voltage_source(f"u{code}", f"vl{code}", point.v_ref))
         output = f"vl{code}" if code else "vref0"
         gate = "vg_trim" if code == LOAD_CODE else "vg"
-        body.append(f"xtrim{code} vdd 0 {gate} vcas vl{code} 0 0 {bits} {output} lazref_trim")
+        body.append(f"xtrim{code} vdd 0 {gate} vcas vl{code} 0 0 {bits} {output} vbp lazref_trim")
     body.append(voltage_source("w0", "vref0", point.v_ref))
     ammeters = ["vmvg_core", "vmvg_div", "vmvg_trim", "vmvn_core", "vmvn_div", "vmvf_core",
                 "vmvf_div"]
-    vectors = (["v(vg)", "v(vn)", "v(vf)", "i(vma)", "i(vmr0_top)", "i(vmvl)", "i(vmw0)"]
+    vectors = (["v(vg)", "v(vn)", "v(vf)", "v(vbp)", "i(vma)", "i(vmr0_top)", "i(vmvl)", "i(vmw0)"]
                + [f"i(vmu{code})" for code in codes] + [f"i({name})" for name in ammeters])
     data = run_block(corner, f"mirrors_{supply:.3f}".replace(".", "p"), "\n".join(body),
                      temperature_sweep(f"mirrors_{supply:.3f}".replace(".", "p"), vectors))
 
     leg = -data["i(vma)"]
     result = {"vg": data["v(vg)"], "vn": data["v(vn)"], "vf": data["v(vf)"],
+              "vbp": data["v(vbp)"],
               "leg": leg, "m1": -data["i(vmr0_top)"] / leg, "m8": -data["i(vmvl)"] / leg,
               "leak_vl": -data["i(vmu0)"], "leak_vref": -data["i(vmw0)"]}
     for gate in ("vg", "vn", "vf"):
@@ -343,19 +344,18 @@ def amplifier_run(corner, point, gates, tap, supply, name):
     """Input error of A0, A1 and A2 (inp - inn) at their tap common modes and
     output voltages, each supplying the DC load of its gate net."""
     cases = {
-        "a0": (point.v_a * tap, gates["vg"], True, gates["load_vg"]),
-        "a1": (point.v_c * tap, gates["vn"], False, gates["load_vn"]),
-        "a2": (point.v_a * tap, gates["vf"], False, gates["load_vf"]),
+        "a0": (point.v_a * tap, gates["vg"], gates["load_vg"]),
+        "a1": (point.v_c * tap, gates["vn"], gates["load_vn"]),
+        "a2": (point.v_a * tap, gates["vf"], gates["load_vf"]),
     }
     body = [f"vsupply vdd 0 dc {supply:.6g}",
-            voltage_source("bias", "bias", gates["vg"])]
-    for amp, (common, output, own_bias, load) in cases.items():
+            voltage_source("bias", "bias", gates["vbp"])]
+    for amp, (common, output, load) in cases.items():
         body.append(voltage_source(f"cm_{amp}", f"inn_{amp}", common))
         body.append(voltage_source(f"out_{amp}", f"out_{amp}", output))
         body.append(f"bin_{amp} inp_{amp} inn_{amp} v={AMPLIFIER_SERVO:g}*"
                     f"(i(vmout_{amp})+{leakage_expression(load)})")
-        bias = f"out_{amp}" if own_bias else "bias"
-        body.append(f"x{amp} vdd 0 inp_{amp} inn_{amp} out_{amp} {bias} lazref_ota")
+        body.append(f"x{amp} vdd 0 inp_{amp} inn_{amp} out_{amp} bias lazref_ota")
     control = "\n".join([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}"]
                         + [f"let error_{amp} = v(inp_{amp}) - v(inn_{amp})" for amp in cases]
                         + [f"wrdata {name}.txt " + " ".join(f"error_{amp}" for amp in cases)])
@@ -374,7 +374,7 @@ SUPPLY_SEEN = 0.99
 FILTER_FREQUENCY = 1e3
 
 
-def hold_delay(corner, vg, v_b, v_q0):
+def hold_delay(corner, vg, vbp, v_b, v_q0):
     """Hold timer of the start-up leaf alone: the time from the release of
     vg (en falling) to the fall of hold, with the R0 drop appearing at the
     end of a 10 us supply ramp and vg at its running value."""
@@ -382,9 +382,10 @@ def hold_delay(corner, vg, v_b, v_q0):
     body = "\n".join([
         f"vsupply vdd 0 pwl(0 0 {RAMP_US:g}u {corner.vdd:.6g})",
         f"vgate vg 0 pwl(0 0 {RAMP_US:g}u {vg:.6g})",
+        f"vbias vbp 0 pwl(0 0 {RAMP_US:g}u {vbp:.6g})",
         f"vtop top 0 pwl(0 0 {RAMP_US:g}u {v_b:.6g})",
         f"vbottom bottom 0 pwl(0 0 {RAMP_US:g}u {v_b:.6g} {RELEASE_US:g}u {v_q0:.6g})",
-        "xstart vdd 0 vg top bottom byp hold lazref_startup",
+        "xstart vdd 0 vg top bottom byp hold vbp lazref_startup",
     ])
     control = "\n".join([f"option temp={corner.temp:g}",
                          f"tran 0.1u {STARTUP_STOP_US:g}u 0 0.2u",
@@ -409,7 +410,7 @@ def filter_capacitance(corner):
         f"vsupply vdd 0 dc {corner.vdd:.6g}",
         "vl vl 0 dc 0.6",
         "vout vref 0 dc 0.6 ac 1",
-        "xtrim vdd 0 vdd 0 vl 0 0 0 0 0 0 0 vref lazref_trim",
+        "xtrim vdd 0 vdd 0 vl 0 0 0 0 0 0 0 vref 0 lazref_trim",
     ])
     control = "\n".join([f"option temp={corner.temp:g}",
                          f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}",

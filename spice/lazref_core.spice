@@ -4,9 +4,11 @@
 * This leaf holds exactly what layout/lazref_core.py draws. The tap dividers,
 * the cascode bias and the loop capacitors are in lazref_divider.
 * Unit resistor RU is res_xhigh_po 5.73 x 159 um (56.2 kOhm), wide for
-* matching. Mirror finger is pfet_01v8 W 1 L 8 (33 nA at 2.5 uA per 75
-* fingers). A device of N fingers is one instance with m = mult = N, so its
-* mismatch draw on the schematic is that of N fingers in parallel.
+* matching. Mirror finger of M0 to M3 and M8 is pfet_01v8 W 1, two L 20 in
+* series (33 nA at 2.5 uA per 75 fingers), because the models bin no single L
+* above 20. A device of N fingers is an upper and a lower instance, each with
+* m = mult = N and one mid node, so its mismatch draw on the schematic is that
+* of N fingers in parallel.
 
 .subckt lazref_core vdd vss vg vcas vn vf a r0_top r0_bottom c d e f a_tap b_tap
 + vl
@@ -97,9 +99,11 @@ xrl_4  rl_1   vss       vss sky130_fd_pr__res_xhigh_po_5p73 l=159
 * -----------------------------------------------------------------------------
 * Core mirror, gate vg
 * -----------------------------------------------------------------------------
-* 75 fingers each, 2.5 uA at V_SG 1.02 V (tt, 27 C). Each finger has an
-* always-on source switch like those of M8 and the trim units, so the output
-* ratio does not depend on the switches' resistance or its drift.
+* 75 fingers each, 2.5 uA at V_SG 1.16 V (tt, 27 C). The finger of two L 20
+* cuts the ratio sigma between two fingers from 3.55% (W 1 L 8) to 1.14%.
+* Each finger has an always-on source switch like those of M8 and the trim
+* units, so the output ratio does not depend on the switches' resistance or
+* its drift.
 xm0sw m0w vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=75 mult=75
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm1sw m1w vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=75 mult=75
@@ -108,13 +112,21 @@ xm2sw m2w vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=75 mult=75
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm3sw m3w vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=75 mult=75
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0  m0s vg m0w vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=75 mult=75
+xm0a m0m vg m0w vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=75 mult=75
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1  m1s vg m1w vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=75 mult=75
+xm0b m0s vg m0m vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=75 mult=75
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2  m2s vg m2w vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=75 mult=75
+xm1a m1m vg m1w vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=75 mult=75
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3  m3s vg m3w vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=75 mult=75
+xm1b m1s vg m1m vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=75 mult=75
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2a m2m vg m2w vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=75 mult=75
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2b m2s vg m2m vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=75 mult=75
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3a m3m vg m3w vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=75 mult=75
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3b m3s vg m3m vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=75 mult=75
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascodes, W/L 10 keeps V_SD of the mirror near 0.2 V at ss
@@ -172,7 +184,9 @@ xmc7 f      vcas m7s vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 * 71 fingers. The always-on switch matches the trim units' source switches.
 xm8sw m8w vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=71 mult=71
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm8   m8s vg  m8w vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=71 mult=71
+xm8a  m8m vg  m8w vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=71 mult=71
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8b  m8s vg  m8m vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=71 mult=71
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc8  vl  vcas m8s vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.6 ps=20.6

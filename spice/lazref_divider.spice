@@ -3,7 +3,7 @@
 * =============================================================================
 * Unit RD is res_xhigh_po 2.85 x 156 um (112 kOhm).
 
-.subckt lazref_divider vdd vss vg vcas vn vf c d e f c_tap e_tap f_tap
+.subckt lazref_divider vdd vss vg vcas vn vf c d e f c_tap e_tap f_tap vbp
 
 * -----------------------------------------------------------------------------
 * Tap dividers
@@ -61,6 +61,24 @@ xrb_1 vcas rb_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=400
 xrb_2 rb_1 vss  vss sky130_fd_pr__res_xhigh_po_1p41 l=400
 
 * -----------------------------------------------------------------------------
+* Amplifier bias
+* -----------------------------------------------------------------------------
+* One core finger copies I_REF/75 from vg into an NMOS mirror, which feeds the
+* diode-connected W 1 L 8 finger at vbp. The amplifiers copy vbp with W 1 L 8
+* fingers, so each carries about 33 nA whatever the core finger's V_SG. With
+* vg at vdd the copy is off and vbp sits at vdd.
+xbg_a  bgm    vg   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbg_b  bgn    vg   bgm   vdd sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn_d  bgn    bgn  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn_o  vbp    bgn  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp_d  vbp    vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
 * Loop capacitors and wire loads
 * -----------------------------------------------------------------------------
 * Core loop dominant pole at vg, referred to vdd to keep supply ripple off V_SG
@@ -81,5 +99,7 @@ cw_vg    vg     vss 50f
 cw_vn    vn     vss 30f
 cw_vf    vf     vss 20f
 cw_vcas  vcas   vss 50f
+cw_vbp   vbp    vss 50f
+cw_bgn   bgn    vss 5f
 
 .ends lazref_divider

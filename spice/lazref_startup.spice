@@ -6,16 +6,16 @@
 * and Q1 carry almost nothing and the drop is near zero. The comparator trips
 * at about V_T, so vg is released only once Q1 conducts about half its current.
 
-.subckt lazref_startup vdd vss vg r0_top r0_bottom byp hold
+.subckt lazref_startup vdd vss vg r0_top r0_bottom byp hold vbp
 
 * -----------------------------------------------------------------------------
 * Release comparator
 * -----------------------------------------------------------------------------
-* tail from a long mirror of vg, zero while the core is off
-* two L 20 in series, the longest the models bin
-xcb1 cb1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+* Tail from a long copy of vbp, about 7 nA and zero while the core is off.
+* Two L 20 in series, the longest the models bin.
+xcb1 cb1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcb2 cbn vg cb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+xcb2 cbn vbp cb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbn cbn cbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,14 +88,14 @@ xhp  hold hld  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 * Bypass timer
 * -----------------------------------------------------------------------------
 * While hold is high the timer node is held low and the bypass is closed.
-* After hold falls about 7 nA, a fifth of a core finger, charges 1.8 pF, so
-* R_F stays bypassed for 160 us or more, over ten R_L C_F after C_F starts to
-* charge. The timer draws nothing once charged.
+* After hold falls about 7 nA from vbp charges 1.8 pF, so R_F stays bypassed
+* for 160 us or more, over ten R_L C_F after C_F starts to charge. The timer
+* draws nothing once charged.
 xtr  tmr  hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtc1 tc1  vg   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+xtc1 tc1  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtc2 tmr  vg   tc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+xtc2 tmr  vbp  tc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xct1 tmr  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * weak pull-down lifts the threshold, so the start-up kick cannot end the timer

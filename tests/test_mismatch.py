@@ -59,7 +59,12 @@ def test_every_device_of_the_design_is_in_one_group():
     assert found[("xcore.lazref_core", "xr0")] == ["r0_r3_r5"]
     assert found[("xa0.lazref_ota", "xinp_1")] == ["a0"]
     assert found[("xa2.lazref_ota", "xinp_1")] == ["a1_a2"]
-    assert found[("xtrim.lazref_trim", "xu4")] == ["mirrors"]
+    assert found[("xtrim.lazref_trim", "xu4a")] == ["mirrors"]
+    assert found[("xtrim.lazref_trim", "xu0h")] == ["mirrors"]
+    assert found[("xtrim.lazref_trim", "xs0d")] == ["mirrors"]
+    assert found[("xcore.lazref_core", "xm0b")] == ["mirrors"]
+    assert found[("xtrim.lazref_trim", "xks0r")] == ["other"]
+    assert found[("xdiv.lazref_divider", "xbg_a")] == ["other"]
 
 
 def test_group_by_number_and_name():
@@ -123,5 +128,6 @@ def test_design_with_the_pnp_group_on():
     assert "xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40" in core
     assert "xr1_1a a r1_7 vss sky130_fd_pr__res_xhigh_po_5p73 l=318 mult=1e+12" in core
     trim = lines_of(text, "lazref_trim_pnp")
-    assert any(line.startswith("xu4 ") and "m=4 mult=4e+12" in line for line in trim)
-    assert "xstart vdd vss vg r0_top r0_bottom byp hold lazref_startup_pnp" in lines_of(text, "lazref")
+    assert any(line.startswith("xu4a ") and "m=4 mult=4e+12" in line for line in trim)
+    assert "xstart vdd vss vg r0_top r0_bottom byp hold vbp lazref_startup_pnp" in lines_of(
+        text, "lazref")
