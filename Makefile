@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all typical layout extract plot plots sweeps test signoff crossings trim startup-mismatch mismatch mismatch-shares pending clean
+.PHONY: all typical layout extract plot plots sweeps test signoff crossings trim startup-mismatch mismatch mismatch-shares bow pending clean
 
 all: test
 
@@ -104,6 +104,13 @@ mismatch: extract
 # at a time
 mismatch-shares: extract
 	$(PYTHON) -m lazref.shares --out build/signoff/shares --samples 20 -j 3
+
+# trimmed V_REF over temperature at tt on the schematic core, and the same
+# at mid-code with R3 to R5 taken out; each log gives bow_uv, the peak to
+# peak about the best straight line
+bow:
+	$(SIGNOFF) sim sweeps/bow.toml bow_with_nlc bow_without_nlc --corner tt \
+		--schematic -j 2 --out build/bow
 
 clean:
 	rm -rf build

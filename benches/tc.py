@@ -3,6 +3,7 @@
 # tc.py            Trimmed V_REF over temperature, box method
 # =============================================================================
 
+import argparse
 import dataclasses
 import os
 import sys
@@ -12,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lazref import bench, measure, mismatch, tempsweep, trim
+from lazref import bench, measure, mismatch, tempsweep, trim, variants
 from lazref.bench import BenchError, emit
 
 
@@ -25,6 +26,15 @@ def mismatch_group(corner):
     print(f"# kit mismatch on for group {name} alone")
     netlist = corner.workdir / f"design_{name}.spice"
     netlist.write_text(mismatch.only_group(corner.netlist.read_text(), name))
+    return dataclasses.replace(corner, netlist=netlist)
+
+
+def without_nlc(corner):
+    # The curvature check runs the same sweep with R3 to R5 taken out
+    text, removed = variants.without_nlc(corner.netlist.read_text())
+    print(f"# curvature branch taken out ({removed} resistor segments)")
+    netlist = corner.workdir / "design_without_nlc.spice"
+    netlist.write_text(text)
     return dataclasses.replace(corner, netlist=netlist)
 
 
@@ -42,8 +52,20 @@ def trimmed_code(corner):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--without-nlc", action="store_true",
+                        help="take R3, R4 and R5 out of the core")
+    args = parser.parse_args()
+
     corner = mismatch_group(bench.corner_from_environment())
-    code = trimmed_code(corner)
+    if args.without_nlc:
+        # Without the branch I_REF carries I_NL as well, about 7% more, which
+        # leaves the trim range. The bow does not depend on the scale, so
+        # the sweep runs at mid-code.
+        corner = without_nlc(corner)
+        code = bench.CODE_MID
+    else:
+        code = trimmed_code(corner)
 
     temps, vref, _, filter_drops = tempsweep.vref_sweep(corner, code)
 
@@ -60,6 +82,7 @@ def main():
     emit("vref_min_mv", vref.min() * 1e3)
     emit("vref_max_mv", vref.max() * 1e3)
     emit("tc_ppm", measure.box_tc_ppm(temps, vref), "{:.3f}")
+    emit("bow_uv", measure.bow(temps, vref) * 1e6, "{:.1f}")
 
     # Leakage into vref shifts it across R_F (32 MOhm), and trim at 27 C
     # leaves only the change from there

@@ -293,6 +293,19 @@ def box_tc_ppm(temps, values):
     return float((value.max() - value.min()) / (mean * temperature_span) * 1e6)
 
 
+def bow(temps, values):
+    """Peak to peak of values about their least-squares straight line in
+    temperature, in the units of values. A pure slope gives zero."""
+    temperature = _real_array("temps", temps, minimum=3)
+    value = _real_array("values", values, minimum=3)
+    _same_length(("temps", temperature), ("values", value))
+    if temperature.max() - temperature.min() <= 0:
+        raise ValueError("temps: needs at least two distinct temperatures")
+    slope, intercept = np.polyfit(temperature, value, 1)
+    residual = value - (slope * temperature + intercept)
+    return float(residual.max() - residual.min())
+
+
 def leakage_bend(temps, drops, reference=27.0):
     """Largest change of a drop from its value at the reference temperature.
 

@@ -16,6 +16,7 @@ from lazref.measure import (
     window_mean,
     box_tc_ppm,
     leakage_bend,
+    bow,
     falling_time,
     integrated_noise,
     loop_phase_lf,
@@ -641,3 +642,30 @@ def test_leakage_bend_rejects_garbled_input():
         leakage_bend([27.0, 125.0], [0.0, float("nan")])
     with pytest.raises(ValueError):
         leakage_bend([27.0, 125.0], [0.0])
+
+
+# -----------------------------------------------------------------------------
+# Bow about the straight line
+# -----------------------------------------------------------------------------
+
+def test_bow_of_a_slope_is_zero():
+    temps = [-40.0, 0.0, 60.0, 125.0]
+    values = [0.6 + 2e-6 * temp for temp in temps]
+    assert bow(temps, values) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_bow_of_a_parabola():
+    # t^2 at -1, 0, 1: the line is flat at 2/3, residuals 1/3, -2/3, 1/3
+    assert bow([-1.0, 0.0, 1.0], [1.0, 0.0, 1.0]) == pytest.approx(1.0, rel=1e-12)
+    assert bow([1.0, 0.0, -1.0], [1.0, 0.0, 1.0]) == pytest.approx(1.0, rel=1e-12)
+    assert bow([-1.0, 0.0, 1.0], [-1.0, 0.0, -1.0]) == pytest.approx(1.0, rel=1e-12)
+    assert bow([-1.0, 0.0, 1.0], [2.0, 0.0, 2.0]) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_bow_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        bow([27.0, 27.0, 27.0], [0.6, 0.6, 0.6])
+    with pytest.raises(ValueError):
+        bow([-40.0, 125.0], [0.6, 0.6])
+    with pytest.raises(ValueError):
+        bow([-40.0, 27.0, 125.0], [0.6, float("inf"), 0.6])
