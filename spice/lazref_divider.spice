@@ -63,21 +63,21 @@ xrb_2 rb_1 vss  vss sky130_fd_pr__res_xhigh_po_1p41 l=400
 * -----------------------------------------------------------------------------
 * Amplifier bias
 * -----------------------------------------------------------------------------
-* Four core fingers copy 4 I_REF/75 from vg into an NMOS mirror, which feeds
-* four diode-connected W 1 L 8 fingers at vbp. The amplifiers copy vbp with
-* W 1 L 8 fingers, so each carries about 33 nA whatever the core finger's
-* V_SG. With vg at vdd the copy is off and vbp sits at vdd. Four fingers
-* rather than one let vbp follow vg within a few us at power-up, because the
-* start-up comparator's tail and both bypass timers hang on vbp.
-xbg_a  bgm    vg   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=4 mult=4
+* Twelve core fingers copy 12 I_REF/75 from vg into an NMOS mirror, which
+* feeds twelve diode-connected W 1 L 8 fingers at vbp. The amplifiers copy
+* vbp with W 1 L 8 fingers, so each carries about 33 nA whatever the core
+* finger's V_SG. With vg at vdd the copy is off and vbp sits at vdd. The
+* count sets how fast vbp follows vg at power-up, because A0 has no bias
+* until it does, and 0.4 uA moves vbp within about 8 us.
+xbg_a  bgm    vg   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=12 mult=12
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbg_b  bgn    vg   bgm   vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=4 mult=4
+xbg_b  bgn    vg   bgm   vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=12 mult=12
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn_d  bgn    bgn  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=8  m=4 mult=4
+xbn_d  bgn    bgn  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=8  m=12 mult=12
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn_o  vbp    bgn  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=8  m=4 mult=4
+xbn_o  vbp    bgn  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=8  m=12 mult=12
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp_d  vbp    vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8  m=4 mult=4
+xbp_d  vbp    vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8  m=12 mult=12
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------

@@ -11,15 +11,27 @@
 * -----------------------------------------------------------------------------
 * Release comparator
 * -----------------------------------------------------------------------------
-* Tail from a long copy of vbp, about 7 nA and zero while the core is off.
-* Two L 20 in series, the longest the models bin.
-xcb1 cb1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+* Tail from a long copy of vg, about 7 nA and zero while the core is off.
+* Five W 1 L 20 in series carry a fifth of a core finger. vbp would lag vg
+* by tens of us at power-up and release the kick late.
+xcb1 cb1 vg  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcb2 cbn vbp cb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+xcb2 cb2 vg  cb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcb3 cb3 vg  cb2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcb4 cb4 vg  cb3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcb5 cbn vg  cb4 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbn cbn cbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xct  tail cbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail boost while the kick runs. 7 nA alone slews det too slowly, and the
+* kick then drives vg far below its final value before release. The boost
+* stops with the kick, so it costs no idle current.
+xctb tail en  vss vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input pair 1:2 gives an offset of about n V_T ln 2 in weak inversion
