@@ -18,6 +18,7 @@ from lazref.model import TEMPS, TEMP_NOMINAL
 # last pass gives. The first model has the PNP grid law and resistors taken
 # at a guessed operating point.
 PASSES = 2
+PNP_UNITS = {"Q1": 4, "Q0": 32, "Q2": 4}       # kit cells in each core PNP
 CHECK_CODES = (0, 31)
 STARTUP_STOP_US = 400.0
 STARTUP_TOLERANCE = 0.01
@@ -76,7 +77,8 @@ def point_from_model(result, parameters):
 
 
 def pnp_parameters(corner, point):
-    trajectories = {"Q1": point.i_q1, "Q0": point.i_q0 / 8.0, "Q2": point.i_q2}
+    trajectories = {name: current / PNP_UNITS[name] for name, current in
+                    (("Q1", point.i_q1), ("Q0", point.i_q0), ("Q2", point.i_q2))}
     coefficients = {name: model.polynomial(values, degree=2)
                     for name, values in trajectories.items()}
     voltages = model.pnp_trajectories(corner, coefficients)

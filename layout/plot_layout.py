@@ -45,7 +45,7 @@ def main():
         properties.transparent = True
         view.insert_layer(view.end_layers(), properties)
     view.zoom_fit()
-    view.save_image(picture, 1600, 480)
+    view.save_image(picture, 480, 1000)
     print(f"wrote {picture}")
 
 

@@ -5,8 +5,8 @@
 `timescale 1us / 1ns
 
 module lazref_model #(
-    // PNP emitter-base voltage laws, one for each bias: Q1 at the PTAT
-    // current, one Q0 unit, and Q2 (Q3 follows Q2's law). Each holds along
+    // PNP emitter-base voltage laws of one kit cell, one for each bias: Q1
+    // at the PTAT current, Q0, and Q2 (Q3 follows Q2's law). Each holds along
     // its reference current I_REF (1 + ITC1 dT + ITC2 dT^2), and a current
     // off that trajectory adds N V_T ln(I / I_REF).
     parameter real Q1_VG    = 1.2,
@@ -108,6 +108,10 @@ module lazref_model #(
     localparam int Q0 = 1;
     localparam int Q2 = 2;
 
+    // kit cells in parallel: Q1, Q2 and Q3 of four, Q0 of 32
+    localparam real Q1_UNITS = 4.0;
+    localparam real Q0_UNITS = 32.0;
+
     // -------------------------------------------------------------------------
     // Device laws
     // -------------------------------------------------------------------------
@@ -166,14 +170,14 @@ module lazref_model #(
     // Core operating point
     // -------------------------------------------------------------------------
 
-    // Q0 branch: I R0 + V_EB(Q0 unit, I/8) = V_B, solved by Newton
+    // Q0 branch: I R0 + V_EB(Q0 unit, I/32) = V_B, solved by Newton
     function automatic real ptat_current(input real temp, input real v_b, input real r0,
                                          input real guess);
         real current, error, slope, vt;
         vt      = BOLTZMANN_Q * (temp + KELVIN);
         current = guess;
         for (int step = 0; step < 12; step++) begin
-            error   = current * r0 + v_eb(Q0, temp, current / 8.0) - v_b;
+            error   = current * r0 + v_eb(Q0, temp, current / Q0_UNITS) - v_b;
             slope   = r0 + VBE_N * vt / current;
             current = current - error / slope;
             if (current < 1e-12)
@@ -224,9 +228,9 @@ module lazref_model #(
             i_m4  = (v_e - v_f) / r5 + v_e / rd;
             i_q1  = i_ref + (v_c - v_a) / r3 - v_a / r1;
             i_q2  = i_ref + i_m4 - (v_c - v_a) / r3 - v_c / rd;
-            v_a   = v_eb(Q1, temp, i_q1);
-            v_c   = v_eb(Q2, temp, i_q2);
-            v_d   = v_eb(Q2, temp, i_ref + i_m4 - (v_d - v_b) / r4 - v_d / rd);
+            v_a   = v_eb(Q1, temp, i_q1 / Q1_UNITS);
+            v_c   = v_eb(Q2, temp, i_q2 / Q1_UNITS);
+            v_d   = v_eb(Q2, temp, (i_ref + i_m4 - (v_d - v_b) / r4 - v_d / rd) / Q1_UNITS);
         end
     endtask
 

@@ -8,8 +8,9 @@
 * -----------------------------------------------------------------------------
 * Tap dividers
 * -----------------------------------------------------------------------------
-* 8 RD units (900 kOhm) each, tapped 3/8 up like R1. D carries the same
-* divider as C so that Q2 and Q3 see the same current; its tap is unused.
+* 8 RD units (900 kOhm) each. A1 compares the taps of C and E, both 3/8 up.
+* D carries the same divider as C so that Q2 and Q3 see the same current;
+* its tap is unused.
 xrdc_1 c      rdc_7     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
 xrdc_2 rdc_7  rdc_6     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
 xrdc_3 rdc_6  rdc_5     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
@@ -37,14 +38,24 @@ xrde_6 e_tap  rde_2     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
 xrde_7 rde_2  rde_1     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
 xrde_8 rde_1  vss       vss sky130_fd_pr__res_xhigh_po_2p85 l=156
 
-xrdf_1 f      rdf_7     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
-xrdf_2 rdf_7  rdf_6     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
-xrdf_3 rdf_6  rdf_5     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
-xrdf_4 rdf_5  rdf_4     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
-xrdf_5 rdf_4  f_tap     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
-xrdf_6 f_tap  rdf_2     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
-xrdf_7 rdf_2  rdf_1     vss sky130_fd_pr__res_xhigh_po_2p85 l=156
-xrdf_8 rdf_1  vss       vss sky130_fd_pr__res_xhigh_po_2p85 l=156
+* F's divider is tapped 7/16 up, as R1 is for A0, in 16 half units of the
+* same total area.
+xrdf_1  f      rdf_15    vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_2  rdf_15 rdf_14    vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_3  rdf_14 rdf_13    vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_4  rdf_13 rdf_12    vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_5  rdf_12 rdf_11    vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_6  rdf_11 rdf_10    vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_7  rdf_10 rdf_9     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_8  rdf_9  rdf_8     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_9  rdf_8  f_tap     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_10 f_tap  rdf_6     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_11 rdf_6  rdf_5     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_12 rdf_5  rdf_4     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_13 rdf_4  rdf_3     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_14 rdf_3  rdf_2     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_15 rdf_2  rdf_1     vss sky130_fd_pr__res_xhigh_po_2p85 l=78
+xrdf_16 rdf_1  vss       vss sky130_fd_pr__res_xhigh_po_2p85 l=78
 
 * -----------------------------------------------------------------------------
 * Cascode bias

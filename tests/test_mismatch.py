@@ -120,8 +120,8 @@ def test_unreadable_mult_fails(small_groups):
 def test_design_with_the_pnp_group_on():
     text = mismatch.only_group(DESIGN, "pnp")
     core = lines_of(text, "lazref_core_pnp")
-    assert "xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40" in core
-    assert "xr1_1a a r1_7 vss sky130_fd_pr__res_xhigh_po_5p73 l=318 mult=1e+12" in core
+    assert "xq1_1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40" in core
+    assert "xr1_1a a r1_15 vss sky130_fd_pr__res_xhigh_po_5p73 l=238.5 mult=1e+12" in core
     trim = lines_of(text, "lazref_trim_pnp")
     assert any(line.startswith("xu4 ") and "m=4 mult=4e+12" in line for line in trim)
     assert "xstart vdd vss vg r0_top r0_bottom byp hold lazref_startup_pnp" in lines_of(text, "lazref")
