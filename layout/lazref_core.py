@@ -39,7 +39,7 @@ SECTION_BARS     = 3           # bars in parallel in each section
 NLC_BARS         = 2           # R3, R4, R5, bars in series
 LOAD_BARS        = 4           # R_L, full bars
 LOAD_SHORT       = 43.9        # R_L, shortened bar
-R0_LENGTH        = 124.5       # R0, one shortened bar
+R0_LENGTH        = 125.4       # R0, one shortened bar
 
 # =============================================================================
 # Process numbers (um)
@@ -745,10 +745,10 @@ def check_shorts(drawing):
 # Core
 # =============================================================================
 # Floorplan, from the bottom: resistor row A, its channel, resistor row B
-# drawn upside down onto the same channel, then each core mirror row, the
-# injection row and the top row (PNP array, M7 and the cascodes), each on a
-# channel of its own below it. The two core rows form one array, M0 and M1
-# at its centre.
+# drawn upside down onto the same channel, then the two core mirror rows,
+# each over a channel of its own, then the injection row upside down and the
+# top row (PNP array, M7 and the cascodes) on one channel between them. The
+# two core rows form one array with M0 and M1 at its centre.
 
 PORTS = ["vdd", "vss", "vg", "vcas", "vn", "vf", "a", "r0_top", "r0_bottom", "c", "d",
          "e", "f", "a_tap", "b_tap", "vl"]
