@@ -48,8 +48,9 @@ xq0_29 vss vss r0_bottom sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq0_30 vss vss r0_bottom sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq0_31 vss vss r0_bottom sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq0_32 vss vss r0_bottom sky130_fd_pr__pnp_05v5_W3p40L3p40
-* PTAT-biased Q1, and the NLC units Q2 and Q3 at the M0 current. Q2 and Q3
-* keep Q1's unit count, because I_NL compares their density with Q1's.
+* PTAT-biased Q1 of four units against Q0 of 32, for a smaller share of the
+* TC spread, and the NLC units Q2 and Q3 at the M0 current. Q2 and Q3 keep
+* Q1's unit count, because I_NL compares their density with Q1's.
 xq1_1  vss vss a         sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq1_2  vss vss a         sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq1_3  vss vss a         sky130_fd_pr__pnp_05v5_W3p40L3p40
