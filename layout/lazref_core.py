@@ -62,7 +62,7 @@ HEAD            = 2.16         # poly beyond poly.res at each end
 TRACK_SPACE     = 0.3
 STUB_SPACE      = 0.4
 LINK_PITCH      = 1.0
-BLOCK_GAP       = 1.0
+BLOCK_GAP       = 0.6
 PNP_CELL        = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 PNP_SIZE        = 6.7
 PNP_GAP         = 1.3
@@ -553,11 +553,10 @@ def divider_slots(count):
 # it, with via1 on its own pads only; the lanes meet on met1 risers left of
 # the array, which leave downwards as stubs.
 
-PNP_PLAN = ["ddddddddddddddddd",
-            "d000002213300000d",
-            "d0000001d1000000d",
-            "d000003312200000d",
-            "ddddddddddddddddd"]
+PNP_PLAN = ["dddddddddddddddddddddddd",
+            "d0000000022113300000000d",
+            "d0000000033112200000000d",
+            "dddddddddddddddddddddddd"]
 PNP_NETS = {"0": "r0_bottom", "1": "a", "2": "c", "3": "d"}
 PNP_LANES = {"r0_bottom": -1.05, "a": -0.35, "c": 0.35, "d": 1.05}
 
@@ -627,6 +626,10 @@ def pnp_array():
 # has tracks in more than one channel is joined on a met3 link, a vertical
 # line at its own x with a via2 on each of its tracks.
 
+class ChannelCycle(Exception):
+    pass
+
+
 def route(drawing, pins, bottom_y, widths, default_width, reach=None, extra=()):
     nets = sorted({pin.net for pin in pins} | set(extra))
     span = {net: (reach[net][0], reach[net][0]) for net in extra}
@@ -654,8 +657,8 @@ def route(drawing, pins, bottom_y, widths, default_width, reach=None, extra=()):
     while len(placed) < len(nets):
         ready = [net for net in nets if net not in placed and above_of[net] <= placed]
         if not ready:
-            sys.exit("channel: stubs from above and below cross in a cycle: "
-                     + " ".join(sorted(set(nets) - placed)))
+            raise ChannelCycle("channel: stubs from above and below cross in a cycle: "
+                               + " ".join(sorted(set(nets) - placed)))
         row = []
         for net in sorted(ready, key=lambda n: span[n][0]):
             if all(span[net][0] > span[other][1] + 2.0 or span[net][1] < span[other][0] - 2.0 for other in row):
@@ -697,6 +700,26 @@ def draw_stubs(drawing, pins, track_y):
             vias[id(pin)] = drawing.cuts(VIA1, pin.x - half + 0.085, y1 + 0.085, pin.x + half - 0.085,
                                          y2 - 0.085, 0.15, 0.17, pin.net)
     return vias
+
+
+def drop_crowded_cuts(drawing, layer, space):
+    """Where stubs of one net meet on a track their via arrays can overlap;
+    a cut closer than space to one kept before it is dropped."""
+    kept, buckets = [], {}
+    for entry in drawing.boxes:
+        box_layer, (x1, y1, x2, y2), net = entry
+        if box_layer != layer:
+            kept.append(entry)
+            continue
+        key = (int(x1 // 2), int(y1 // 2))
+        near = [other for dx in (-1, 0, 1) for dy in (-1, 0, 1)
+                for other in buckets.get((key[0] + dx, key[1] + dy), [])]
+        if any(x1 < ox2 + space and ox1 < x2 + space and y1 < oy2 + space and oy1 < y2 + space
+               for ox1, oy1, ox2, oy2 in near):
+            continue
+        buckets.setdefault(key, []).append((x1, y1, x2, y2))
+        kept.append(entry)
+    drawing.boxes = kept
 
 
 def draw_links(drawing, channels, link_x):
@@ -973,9 +996,18 @@ def build(kit_gds):
     # injection row upside down under the top row, both on one channel
     injection.flip()
     injection.move(0.0, y + BLOCK_GAP - injection.bounds()[1])
+    # The top row slides right in steps until no stub of it meets a stub of
+    # the injection row in a cycle.
     pnp_block.move(-pnp_block.bounds()[0], 0.0)
     top_row.move(pnp_block.bounds()[2] + 3.0 - top_row.bounds()[0], 0.0)
-    y = channel([injection], [pnp_block, top_row], injection.bounds()[3] + BLOCK_GAP, 0.5)
+    for step in range(12):
+        try:
+            y = channel([injection], [pnp_block, top_row], injection.bounds()[3] + BLOCK_GAP, 0.5)
+            break
+        except ChannelCycle:
+            top_row.move(0.25, 0.0)
+    else:
+        sys.exit("channel: the top row meets the injection row in a cycle at every place tried")
 
     blocks = [row_a, resistors["B"]] + core + [injection, pnp_block, top_row]
     for block in blocks:
@@ -984,6 +1016,7 @@ def build(kit_gds):
     for track_y, pins in channels:
         vias.update(draw_stubs(drawing, pins, track_y))
     draw_links(drawing, [track_y for track_y, pins in channels], link_x)
+    drop_crowded_cuts(drawing, VIA1, 0.165)
     star = [track_r[net] for net in ("vss_return", "vss_star")]
     for y1, y2 in star:
         drawing.box(VIA2, axis - 0.1, (y1 + y2) / 2 - 0.1, axis + 0.1, (y1 + y2) / 2 + 0.1, "vss_star")
@@ -1104,7 +1137,10 @@ def main():
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/lazref_core.gds")
     output.parent.mkdir(parents=True, exist_ok=True)
 
-    layout, top, report = build(str(kit_gds))
+    try:
+        layout, top, report = build(str(kit_gds))
+    except ChannelCycle as error:
+        sys.exit(str(error))
     options = db.SaveLayoutOptions()
     options.add_cell(top.cell_index())
     layout.write(str(output), options)

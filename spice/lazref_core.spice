@@ -63,7 +63,7 @@ xq3_1  vss vss d         sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_2  vss vss d         sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_3  vss vss d         sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_4  vss vss d         sky130_fd_pr__pnp_05v5_W3p40L3p40
-* dummies inside the array and in its ring, shorted
+* dummies of the array's ring, shorted
 xqd_1  vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_2  vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_3  vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -105,6 +105,17 @@ xqd_38 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_39 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_40 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_41 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_42 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_43 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_44 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_45 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_46 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_47 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_48 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_49 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_50 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_51 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_52 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * -----------------------------------------------------------------------------
 * Resistors
