@@ -39,7 +39,7 @@ SECTION_BARS     = 3           # bars in parallel in each section
 NLC_BARS         = 2           # R3, R4, R5, bars in series
 LOAD_BARS        = 4           # R_L, full bars
 LOAD_SHORT       = 43.9        # R_L, shortened bar
-R0_LENGTH        = 125.4       # R0, one shortened bar
+R0_LENGTH        = 125.1       # R0, one shortened bar
 
 # =============================================================================
 # Process numbers (um)

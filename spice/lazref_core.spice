@@ -122,7 +122,7 @@ xqd_52 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
 * -----------------------------------------------------------------------------
 * R0 sets the PTAT current, one shortened segment of the unit's width, tuned
 * for the least box TC at tt.
-xr0    r0_top r0_bottom vss sky130_fd_pr__res_xhigh_po_5p73 l=125.4
+xr0    r0_top r0_bottom vss sky130_fd_pr__res_xhigh_po_5p73 l=125.1
 
 * R1 = 8 RU from A in 16 sections, tapped 7 sections up for A0. A section is
 * three bars of 1.5 RU in parallel, 2.25 times the area of the old split,
