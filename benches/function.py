@@ -17,6 +17,7 @@ from lazref.bench import BenchError, emit
 AMPLIFIERS = [("a0", "vg", "b_tap", "a_tap"),
               ("a1", "vn", "e_tap", "c_tap"),
               ("a2", "vf", "f_tap", "a_tap")]
+CELLS = {"a0": "lazref_ota_a0", "a1": "lazref_ota", "a2": "lazref_ota"}
 
 # A0's finite gain is in the TC budget at 80 dB, so an output level counts
 # as inside the amplifier's range only where the gain reaches that.
@@ -41,7 +42,7 @@ def output_range_margins(corner, point):
         body += [f"vin_{amplifier} inp_{amplifier} 0 dc {common:.6g} ac 1",
                  f"vshift_{amplifier} out_{amplifier} inn_{amplifier} dc 0",
                  f"x{amplifier} vdd 0 inp_{amplifier} inn_{amplifier} out_{amplifier} vbp "
-                 "lazref_ota"]
+                 f"{CELLS[amplifier]}"]
     control = [f"option temp={corner.temp:g}",
                "compose levels values " + " ".join(f"{level:g}" for level in levels),
                "let index = 0",

@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Every subcircuit of the design, leaves first. A configuration lists the
 # leaves it judges; the bench adds the schematic of every other one.
-DESIGN_CELLS = ["lazref_core", "lazref_divider", "lazref_ota", "lazref_startup",
-                "lazref_trim", "lazref"]
+DESIGN_CELLS = ["lazref_core", "lazref_divider", "lazref_ota", "lazref_ota_a0",
+                "lazref_startup", "lazref_trim", "lazref"]
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 BOLTZMANN_OVER_Q = 8.617333e-5

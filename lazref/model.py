@@ -339,6 +339,11 @@ def leakage_expression(values):
     return f"{flat:.6g}+({hot:.6g})*exp((temper-{TEMP_HIGH:g})/{scale:.6g})"
 
 
+# A0 has a cell of its own and runs alone, so its input error is that of its
+# own sizes at its own tap common mode and output level.
+AMPLIFIER_RUNS = [("a0", "lazref_ota_a0", ["a0"]), ("a1_a2", "lazref_ota", ["a1", "a2"])]
+
+
 def amplifier_run(corner, point, gates, tap, supply, name):
     """Input error of A0, A1 and A2 (inp - inn) at their tap common modes and
     output voltages, each supplying the DC load of its gate net."""
@@ -347,20 +352,27 @@ def amplifier_run(corner, point, gates, tap, supply, name):
         "a1": (point.v_c * tap, gates["vn"], False, gates["load_vn"]),
         "a2": (point.v_a * tap, gates["vf"], False, gates["load_vf"]),
     }
-    body = [f"vsupply vdd 0 dc {supply:.6g}",
-            voltage_source("bias", "bias", gates["vg"])]
-    for amp, (common, output, own_bias, load) in cases.items():
-        body.append(voltage_source(f"cm_{amp}", f"inn_{amp}", common))
-        body.append(voltage_source(f"out_{amp}", f"out_{amp}", output))
-        body.append(f"bin_{amp} inp_{amp} inn_{amp} v={AMPLIFIER_SERVO:g}*"
-                    f"(i(vmout_{amp})+{leakage_expression(load)})")
-        bias = f"out_{amp}" if own_bias else "bias"
-        body.append(f"x{amp} vdd 0 inp_{amp} inn_{amp} out_{amp} {bias} lazref_ota")
-    control = "\n".join([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}"]
-                        + [f"let error_{amp} = v(inp_{amp}) - v(inn_{amp})" for amp in cases]
-                        + [f"wrdata {name}.txt " + " ".join(f"error_{amp}" for amp in cases)])
-    data = run_block(corner, name, "\n".join(body), control)
-    return {amp: data[f"error_{amp}"] for amp in cases}
+    errors = {}
+    for run, cell, amplifiers in AMPLIFIER_RUNS:
+        body = [f"vsupply vdd 0 dc {supply:.6g}"]
+        if not all(cases[amp][2] for amp in amplifiers):
+            body.append(voltage_source("bias", "bias", gates["vg"]))
+        for amp in amplifiers:
+            common, output, own_bias, load = cases[amp]
+            body.append(voltage_source(f"cm_{amp}", f"inn_{amp}", common))
+            body.append(voltage_source(f"out_{amp}", f"out_{amp}", output))
+            body.append(f"bin_{amp} inp_{amp} inn_{amp} v={AMPLIFIER_SERVO:g}*"
+                        f"(i(vmout_{amp})+{leakage_expression(load)})")
+            bias = f"out_{amp}" if own_bias else "bias"
+            body.append(f"x{amp} vdd 0 inp_{amp} inn_{amp} out_{amp} {bias} {cell}")
+        control = "\n".join([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}"]
+                            + [f"let error_{amp} = v(inp_{amp}) - v(inn_{amp})"
+                               for amp in amplifiers]
+                            + [f"wrdata {name}_{run}.txt "
+                               + " ".join(f"error_{amp}" for amp in amplifiers)])
+        data = run_block(corner, f"{name}_{run}", "\n".join(body), control)
+        errors.update({amp: data[f"error_{amp}"] for amp in amplifiers})
+    return errors
 
 
 # =============================================================================

@@ -7,7 +7,7 @@
 xcore vdd vss vg vcas vn vf a r0_top r0_bottom c d e f a_tap b_tap vl lazref_core
 xdiv  vdd vss vg vcas vn vf c d e f c_tap e_tap f_tap lazref_divider
 
-xa0 vdd vss b_tap a_tap vg vg lazref_ota
+xa0 vdd vss b_tap a_tap vg vg lazref_ota_a0
 xa1 vdd vss e_tap c_tap vn vg lazref_ota
 xa2 vdd vss f_tap a_tap vf vg lazref_ota
 

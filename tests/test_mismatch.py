@@ -57,7 +57,9 @@ def test_every_device_of_the_design_is_in_one_group():
     assert all(len(groups) == 1 for groups in found.values())
     assert found[("xcore.lazref_core", "xr1_5a")] == ["r1_r2"]
     assert found[("xcore.lazref_core", "xr0")] == ["r0_r3_r5"]
-    assert found[("xa0.lazref_ota", "xinp_1")] == ["a0"]
+    assert found[("xa0.lazref_ota_a0", "xinp_1")] == ["a0"]
+    assert found[("xa0.lazref_ota_a0", "xsink_n2")] == ["a0"]
+    assert found[("xa0.lazref_ota_a0", "xtop_p2")] == ["a0"]
     assert found[("xa2.lazref_ota", "xinp_1")] == ["a1_a2"]
     assert found[("xtrim.lazref_trim", "xu4")] == ["mirrors"]
 

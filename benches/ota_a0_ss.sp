@@ -1,0 +1,14 @@
+Lazref A0 amplifier characterisation, slow corner
+* =============================================================================
+* ota_a0_ss.sp      A0 amplifier characterisation, slow corner
+* =============================================================================
+
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ss
+.temp -40
+.param vsup = 1.62
+.param vcm  = 0.37
+.param vout = 0.35
+
+.include ota_a0_char.sp
+
+.end

@@ -1,0 +1,14 @@
+Lazref A0 amplifier characterisation, typical corner
+* =============================================================================
+* ota_a0_tt.sp      A0 amplifier characterisation, typical corner
+* =============================================================================
+
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.temp 27
+.param vsup = 1.8
+.param vcm  = 0.30
+.param vout = 0.70
+
+.include ota_a0_char.sp
+
+.end

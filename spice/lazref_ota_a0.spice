@@ -1,0 +1,125 @@
+* =============================================================================
+* lazref_ota_a0.spice      Folded-cascode amplifier of the core loop (A0)
+* =============================================================================
+* Same topology as lazref_ota, sized for offset and flicker noise. Every bias
+* current is a copy of a pfet W 1 L 8 finger at vbp (about 33 nA), so the
+* amplifier draws nothing while vbp sits at vdd.
+
+.subckt lazref_ota_a0 vdd vss inp inn out vbp
+
+* -----------------------------------------------------------------------------
+* Cascode bias
+* -----------------------------------------------------------------------------
+* two fingers into the vcasn diode
+xbias    vcasn      vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L 40, fold nodes near 0.16 V
+xdn_1    vcasn      vcasn  vcasn_low  vss  sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn_2    vcasn_low  vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* copy into the vcasp diode
+xref_1   vcasp      vcasn  ref_low    vss  sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_2   ref_low    vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L 40, about 0.24 V across the top sources
+xdp_1    vcasp      vcasp  vcasp_high vdd  sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp_2    vcasp_high vcasp  vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=20
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* Input pair
+* -----------------------------------------------------------------------------
+* 60 fingers, 2 uA
+xtail    tail       vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=60 mult=60 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Own well tied to tail, so no body effect. 32 fingers a side (5760 um2,
+* eight times the shared amplifier's) for offset and flicker noise. Deep weak
+* inversion keeps V_SG low, so the tail keeps its headroom at 0.37 V input.
+xinp_1   fold_p     inp    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
++ m=8 mult=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xinp_2   fold_p     inp    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
++ m=8 mult=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xinp_3   fold_p     inp    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
++ m=8 mult=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xinp_4   fold_p     inp    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
++ m=8 mult=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xinn_1   fold_n     inn    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
++ m=8 mult=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xinn_2   fold_n     inn    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
++ m=8 mult=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xinn_3   fold_n     inn    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
++ m=8 mult=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xinn_4   fold_n     inn    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
++ m=8 mult=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* -----------------------------------------------------------------------------
+* Folding mirror
+* -----------------------------------------------------------------------------
+* Each sink is two W 80 L 20 in series (W/L 2, 3200 um2). Near weak
+* inversion it saturates with about 0.12 V across it at ss and -40 C, and
+* its area holds its mismatch at the input to about 0.65 of the pair's.
+xsink_p1 fold_p     mirror stack_p    vss  sky130_fd_pr__nfet_01v8 w=80 l=20
++ ad=23.2 as=23.2 pd=160.58 ps=160.58
+xsink_p2 stack_p    mirror vss        vss  sky130_fd_pr__nfet_01v8 w=80 l=20
++ ad=23.2 as=23.2 pd=160.58 ps=160.58
+xsink_n1 fold_n     mirror stack_n    vss  sky130_fd_pr__nfet_01v8 w=80 l=20
++ ad=23.2 as=23.2 pd=160.58 ps=160.58
+xsink_n2 stack_n    mirror vss        vss  sky130_fd_pr__nfet_01v8 w=80 l=20
++ ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* L 6 for gain down to 0.3 V out, W 8 to keep the fold poles high
+xcasn_p  mirror     vcasn  fold_p     vss  sky130_fd_pr__nfet_01v8 w=8 l=6
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcasn_n  out        vcasn  fold_n     vss  sky130_fd_pr__nfet_01v8 w=8 l=6
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* -----------------------------------------------------------------------------
+* Top sources and cascodes
+* -----------------------------------------------------------------------------
+* 133 nA each, as in the shared amplifier, from four series groups of 16
+* fingers (W 16 L 32, 16 times the area), so they add about a fifth of the
+* pair's offset
+xtop_p1  top_p_1    vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop_p2  top_p_2    vbp    top_p_1    vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop_p3  top_p_3    vbp    top_p_2    vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop_p4  top_p      vbp    top_p_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop_n1  top_n_1    vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop_n2  top_n_2    vbp    top_n_1    vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop_n3  top_n_3    vbp    top_n_2    vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop_n4  top_n      vbp    top_n_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
++ m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* weak inversion, 1.15 V out at 1.62 V
+xcasp_p  mirror     vcasp  top_p      vdd  sky130_fd_pr__pfet_01v8 w=10 l=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcasp_n  out        vcasp  top_n      vdd  sky130_fd_pr__pfet_01v8 w=10 l=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+* estimated until the amplifier is drawn
+cw_tail   tail    vss 60f
+cw_fold_p fold_p  vss 40f
+cw_fold_n fold_n  vss 40f
+cw_mirror mirror  vss 30f
+cw_top_p  top_p   vss 15f
+cw_top_n  top_n   vss 15f
+cw_vcasn  vcasn   vss 10f
+cw_vcasp  vcasp   vss 10f
+* pair well to substrate, about 15000 um2
+cw_well   tail    vss 1.3p
+
+.ends lazref_ota_a0
