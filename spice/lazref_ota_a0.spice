@@ -60,9 +60,9 @@ xinn_4   fold_n     inn    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
 * -----------------------------------------------------------------------------
 * Folding mirror
 * -----------------------------------------------------------------------------
-* Each sink is two W 80 L 20 in series (W/L 2, 3200 um2). Near weak
-* inversion it saturates with about 0.12 V across it at ss and -40 C, and
-* its area holds its mismatch at the input to about 0.65 of the pair's.
+* Each sink is two W 80 L 20 in series (W/L 2, 3200 um2). At gm/Id near 20
+* it saturates with about 0.12 V across it at ss and -40 C, and its area
+* holds its offset at the input to about 0.7 of the pair's.
 xsink_p1 fold_p     mirror stack_p    vss  sky130_fd_pr__nfet_01v8 w=80 l=20
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsink_p2 stack_p    mirror vss        vss  sky130_fd_pr__nfet_01v8 w=80 l=20
@@ -82,8 +82,8 @@ xcasn_n  out        vcasn  fold_n     vss  sky130_fd_pr__nfet_01v8 w=8 l=6
 * Top sources and cascodes
 * -----------------------------------------------------------------------------
 * 133 nA each, as in the shared amplifier, from four series groups of 16
-* fingers (W 16 L 32, 16 times the area), so they add about a fifth of the
-* pair's offset
+* fingers (W 16 L 32, 16 times the area), so they add about a quarter of
+* the pair's offset
 xtop_p1  top_p_1    vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
 + m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtop_p2  top_p_2    vbp    top_p_1    vdd  sky130_fd_pr__pfet_01v8 w=1 l=8

@@ -121,6 +121,43 @@ def test_device_copy_missing_cell_or_device_fails():
 # Model runs
 # -----------------------------------------------------------------------------
 
+def amplifier_point():
+    flat = np.ones(len(model.TEMPS))
+    point = model.Operating(*(0.7 * flat for _ in range(14)))
+    gates = {"vg": 0.5 * flat, "vn": 0.6 * flat, "vf": 0.4 * flat,
+             "load_vg": 1e-12 * flat, "load_vn": 1e-12 * flat, "load_vf": 1e-12 * flat}
+    return point, gates
+
+
+def test_a0_runs_alone_on_its_own_cell(monkeypatch):
+    decks = {}
+
+    def fake_run(corner, name, body, control):
+        decks[name] = body
+        amplifiers = [word[len("error_"):] for word in control.split() if word.startswith("error_")]
+        return {f"error_{amp}": np.full(len(model.TEMPS), 1e-6) for amp in amplifiers}
+
+    monkeypatch.setattr(model, "run_block", fake_run)
+    point, gates = amplifier_point()
+    errors = model.amplifier_run(None, point, gates, 0.375, 1.8, "amplifiers")
+
+    assert sorted(errors) == ["a0", "a1", "a2"]
+    assert sorted(decks) == ["amplifiers_a0", "amplifiers_a1_a2"]
+    lone = decks["amplifiers_a0"].splitlines()
+    assert [line.split()[-1] for line in lone if line.startswith("x")] == ["lazref_ota_a0"]
+    assert "xa0 vdd 0 inp_a0 inn_a0 out_a0 out_a0 lazref_ota_a0" in lone
+    shared = [line.split()[-1] for line in decks["amplifiers_a1_a2"].splitlines()
+              if line.startswith("x")]
+    assert shared == ["lazref_ota", "lazref_ota"]
+
+
+def test_amplifier_run_missing_error_fails(monkeypatch):
+    monkeypatch.setattr(model, "run_block", lambda *args: {})
+    point, gates = amplifier_point()
+    with pytest.raises(KeyError):
+        model.amplifier_run(None, point, gates, 0.375, 1.8, "amplifiers")
+
+
 def test_parameter_text_is_one_define():
     text = model.parameter_text({"R0": 47e3, "M8": 284 / 300})
     assert text == "`define LAZREF_MODEL_PARAMETERS .R0(47000), .M8(0.946666666667)\n"
