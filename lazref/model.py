@@ -33,6 +33,10 @@ CURRENT_REFERENCE = 1e-6
 # at zero within a few pA.
 MIRROR_SERVO = 1e7
 AMPLIFIER_SERVO = 1e8
+# A Newton step through the unclamped servo can throw A0's large pair to a
+# point where the kit's model gives NaN (seen at 10 C), so the input is held
+# within 0.1 V, far beyond any real offset.
+AMPLIFIER_CLAMP = 0.1
 SUPPLY_STEP = 0.05
 FILTER_DROP = 0.01
 LOAD_CODE = 16
@@ -361,8 +365,9 @@ def amplifier_run(corner, point, gates, tap, supply, name):
             common, output, own_bias, load = cases[amp]
             body.append(voltage_source(f"cm_{amp}", f"inn_{amp}", common))
             body.append(voltage_source(f"out_{amp}", f"out_{amp}", output))
-            body.append(f"bin_{amp} inp_{amp} inn_{amp} v={AMPLIFIER_SERVO:g}*"
-                        f"(i(vmout_{amp})+{leakage_expression(load)})")
+            body.append(f"bin_{amp} inp_{amp} inn_{amp} v=max(-{AMPLIFIER_CLAMP:g},"
+                        f"min({AMPLIFIER_CLAMP:g},{AMPLIFIER_SERVO:g}*"
+                        f"(i(vmout_{amp})+{leakage_expression(load)})))")
             bias = f"out_{amp}" if own_bias else "bias"
             body.append(f"x{amp} vdd 0 inp_{amp} inn_{amp} out_{amp} {bias} {cell}")
         control = "\n".join([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}"]

@@ -146,6 +146,7 @@ def test_a0_runs_alone_on_its_own_cell(monkeypatch):
     lone = decks["amplifiers_a0"].splitlines()
     assert [line.split()[-1] for line in lone if line.startswith("x")] == ["lazref_ota_a0"]
     assert "xa0 vdd 0 inp_a0 inn_a0 out_a0 out_a0 lazref_ota_a0" in lone
+    assert any(line.startswith("bin_a0 inp_a0 inn_a0 v=max(-0.1,min(0.1,1e+08*") for line in lone)
     shared = [line.split()[-1] for line in decks["amplifiers_a1_a2"].splitlines()
               if line.startswith("x")]
     assert shared == ["lazref_ota", "lazref_ota"]
