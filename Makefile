@@ -95,15 +95,16 @@ startup-mismatch: extract
 # box TC at tt over 200 mismatch samples, with the spread of the mid-code
 # reading; signoff's own verdict on the samples is not the point here, so
 # its exit status is ignored and the summary counts every failed sample
+MISMATCH_JOBS ?= 3
 mismatch: extract
-	-$(SIGNOFF) sim $(CONFIG) tc --corner tt --samples 200 -j 3 --out build/signoff/mismatch
+	-$(SIGNOFF) sim $(CONFIG) tc --corner tt --samples 200 -j $(MISMATCH_JOBS) --out build/signoff/mismatch
 	$(PYTHON) -m lazref.spread build/signoff/mismatch --samples 200 \
 		--write build/signoff/mismatch/summary.txt
 
 # the same over 20 samples, with the kit mismatch on for one device group
 # at a time
 mismatch-shares: extract
-	$(PYTHON) -m lazref.shares --out build/signoff/shares --samples 20 -j 3
+	$(PYTHON) -m lazref.shares --out build/signoff/shares --samples 20 -j $(MISMATCH_JOBS)
 
 # trimmed V_REF over temperature at tt on the schematic core, and the same
 # at mid-code with R3 to R5 taken out; each log gives bow_uv, the peak to

@@ -102,6 +102,11 @@ def temper_expression(coefficients):
 # Newton stops within reltol of each node voltage, which at the default of
 # 1e-3 leaves the first points of a temperature sweep up to 80 uV off.
 BLOCK_OPTIONS = ".options reltol=1e-7 vntol=1e-10 abstol=1e-15"
+# The mirror run, with the amplifier bias generator and the trim units' bit
+# edge detectors in it, finds no operating point at 20 C (tt) with reltol
+# 1e-7; 1e-6, as in the temperature sweeps of the benches, still leaves each
+# node within 1 uV.
+MIRROR_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15"
 
 
 def block_deck(corner, name, body, control, options=BLOCK_OPTIONS):
@@ -111,8 +116,8 @@ def block_deck(corner, name, body, control, options=BLOCK_OPTIONS):
                       "set wr_vecnames", control, "quit", ".endc", ".end", ""])
 
 
-def run_block(corner, name, body, control):
-    bench.run_spice(block_deck(corner, name, body, control), corner.workdir, name)
+def run_block(corner, name, body, control, options=BLOCK_OPTIONS):
+    bench.run_spice(block_deck(corner, name, body, control, options), corner.workdir, name)
     data = measure.read_wrdata(corner.workdir / f"{name}.txt")
     sweep = data.get("temp-sweep")
     if sweep is None or len(sweep) != len(TEMPS) or not np.allclose(sweep, TEMPS):
@@ -230,8 +235,8 @@ def resistor_run(corner, point):
     body += [voltage_source(node, node, values) for node, values in nodes.items()]
     body.append("xres 0 0 0 0 0 0 a r0_top r0_bottom c d e f a_tap b_tap vl "
                 "lazref_core_resistors")
-    body.append("xdiv 0 0 0 0 0 0 dc dd de df c_tap e_tap f_tap lazref_divider_resistors")
-    body.append("xfilter 0 0 0 0 fl 0 0 0 0 0 0 0 fref lazref_trim_resistors")
+    body.append("xdiv 0 0 0 0 0 0 dc dd de df c_tap e_tap f_tap 0 lazref_divider_resistors")
+    body.append("xfilter 0 0 0 0 fl 0 0 0 0 0 0 0 fref 0 lazref_trim_resistors")
     vectors = ([f"i(vm{node})" for node in nodes] + [f"v({node})" for node in nodes]
                + ["v(a_tap)"])
     data = run_block(corner, "resistors", "\n".join(body),
@@ -324,7 +329,8 @@ def mirror_run(corner, point, supply):
     vectors = (["v(vg)", "v(vn)", "v(vf)", "v(vbp)", "i(vma)", "i(vmr0_top)", "i(vmvl)", "i(vmw0)"]
                + [f"i(vmu{code})" for code in codes] + [f"i({name})" for name in ammeters])
     data = run_block(corner, f"mirrors_{supply:.3f}".replace(".", "p"), "\n".join(body),
-                     temperature_sweep(f"mirrors_{supply:.3f}".replace(".", "p"), vectors))
+                     temperature_sweep(f"mirrors_{supply:.3f}".replace(".", "p"), vectors),
+                     MIRROR_OPTIONS)
 
     leg = -data["i(vma)"]
     result = {"vg": data["v(vg)"], "vn": data["v(vn)"], "vf": data["v(vf)"],

@@ -100,7 +100,7 @@ xcc0 vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * by R5, so A1 and A2 both move their common mode. 58 pF each keeps both
 * loops well below the amplifier's second pole near 400 kHz at -40 C and
 * 1.98 V, where the injection mirror has its most gain.
-xcc1 vn vdd sky130_fd_pr__cap_mim_m3_1 w=170 l=170
+xcc1 vn vdd sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 xcc2 vf vdd sky130_fd_pr__cap_mim_m3_1 w=170 l=170
 
 * estimated wire loads of the taps and of the nets between blocks; the

@@ -10,32 +10,38 @@
 * -----------------------------------------------------------------------------
 * Cascode bias
 * -----------------------------------------------------------------------------
-* two fingers into the vcasn diode
+* six fingers into the vcasn diode, about 0.2 uA, so the cascode gates
+* settle within a few us of vbp at power-up (two left the fold cascodes off
+* for 25 us after release)
 xbias    vcasn      vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
-+ m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 40, fold nodes near 0.16 V
-xdn_1    vcasn      vcasn  vcasn_low  vss  sky130_fd_pr__nfet_01v8 w=1 l=20
++ m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L 40 in three stacks, fold nodes near 0.16 V
+xdn_1    vcasn      vcasn  vcasn_low  vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=3 mult=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn_2    vcasn_low  vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20
+xdn_2    vcasn_low  vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=3 mult=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* copy into the vcasp diode
-xref_1   vcasp      vcasn  ref_low    vss  sky130_fd_pr__nfet_01v8 w=1 l=20
+* copy into the vcasp diode, three stacks
+xref_1   vcasp      vcasn  ref_low    vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=3 mult=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_2   ref_low    vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20
+xref_2   ref_low    vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=3 mult=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 40, about 0.24 V across the top sources
-xdp_1    vcasp      vcasp  vcasp_high vdd  sky130_fd_pr__pfet_01v8 w=1 l=20
+* L 40 in three stacks, about 0.24 V across the top sources
+xdp_1    vcasp      vcasp  vcasp_high vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 m=3 mult=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp_2    vcasp_high vcasp  vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=20
+xdp_2    vcasp_high vcasp  vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 m=3 mult=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Input pair
 * -----------------------------------------------------------------------------
-* 60 fingers, 2 uA
-xtail    tail       vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
-+ m=60 mult=60 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* About 6 uA: the pair's gm sets the core loop's crossover against the gate
+* load of vg (about 130 pF), and 2 uA left it near 10 kHz. Fingers of L 2
+* give about four W 1 L 8 fingers' current at a sixteenth of the gate area
+* each, so vbp keeps a small load and follows vg quickly at power-up. The
+* tail's current needs no matching.
+xtail    tail       vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=2
++ m=42 mult=42 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Own well tied to tail, so no body effect. 32 fingers a side (5760 um2,
 * eight times the shared amplifier's) for offset and flicker noise. Deep weak
@@ -72,11 +78,21 @@ xsink_n1 fold_n     mirror stack_n    vss  sky130_fd_pr__nfet_01v8 w=80 l=20
 xsink_n2 stack_n    mirror vss        vss  sky130_fd_pr__nfet_01v8 w=80 l=20
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* L 6 for gain down to 0.3 V out, W 8 to keep the fold poles high
+* L 6 for gain down to 0.3 V out, three W 8 fingers for the 3 uA of the
+* six-microamp tail, so the fold nodes stay near 0.16 V and the fold poles
+* high
 xcasn_p  mirror     vcasn  fold_p     vss  sky130_fd_pr__nfet_01v8 w=8 l=6
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
++ m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcasn_n  out        vcasn  fold_n     vss  sky130_fd_pr__nfet_01v8 w=8 l=6
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
++ m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Mirror start-up: at power-up the sink gates charge from the top source
+* alone (133 nA into tens of pF), the fold nodes rise to the tail and the
+* output can only be pulled up, for tens of us. This follower lifts the
+* mirror gate while fold_p stands above it. In operation fold_p sits about
+* 0.3 V below the mirror gate, so it is off (pA at 125 C against 133 nA).
+xmst     vdd        fold_p mirror     vss  sky130_fd_pr__nfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Top sources and cascodes

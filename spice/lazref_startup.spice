@@ -57,11 +57,14 @@ xen  en   det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xep  en   det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Two W 1 L 20 in series limit the kick to about 2 uA into vg. W 0.42 at
-* L 20 falls in a model bin that fails at ss (negative Pclm).
-xsu1 vg   en   su1  vss sky130_fd_pr__nfet_01v8 w=1 l=20
+* Two stacks of two W 1 L 20 limit the kick to about 4 uA into vg, which
+* carries over 130 pF of mirror gate. W 0.42 at L 20 falls in a model bin
+* that fails at ss (negative Pclm). The lower one is always on, so su1 sits
+* at vss while the kick is off instead of floating between two off channels
+* (where en's fall threw it to 3.4 V).
+xsu1 vg   en   su1  vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu2 su1  en   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
+xsu2 su1  vdd  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
@@ -75,10 +78,9 @@ xsu2 su1  en   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20
 xhr  hld  en   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Six units of R_F (12 MOhm) and 6.2 pF. hold falls 26 us (ff, -40 C) to
-* 48 us (ss, 125 C) after release, once the core's own overshoot is over and
-* early enough for the settling budget. The resistor draws 150 nA only while
-* en is high.
+* Six units of R_F (12 MOhm) and 6.2 pF, so hold falls once the core and
+* the amplifiers have settled from the kick; the rest of the settling
+* budget goes to R_L C_F. The resistor draws 150 nA only while en is high.
 xhr_1 vdd   hr_5  vss sky130_fd_pr__res_xhigh_po_0p35 l=271
 xhr_2 hr_5  hr_4  vss sky130_fd_pr__res_xhigh_po_0p35 l=271
 xhr_3 hr_4  hr_3  vss sky130_fd_pr__res_xhigh_po_0p35 l=271
