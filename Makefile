@@ -101,8 +101,8 @@ mismatch: extract
 	$(PYTHON) -m lazref.spread build/signoff/mismatch --samples 200 \
 		--write build/signoff/mismatch/summary.txt
 
-# the same over 20 samples, with the kit mismatch on for one device group
-# at a time
+# the same over 20 samples on the schematic core, with the kit mismatch on
+# for one device group at a time
 mismatch-shares: extract
 	$(PYTHON) -m lazref.shares --out build/signoff/shares --samples 20 -j $(MISMATCH_JOBS)
 

@@ -29,7 +29,7 @@ The block diagram is shown below.
            │                │                             │                  │
      ┌─────┴──────┐  vg  ┌──┴───────────────────────┐ vg  │  ┌───────────────┴──┐
      │ start-up   ├─────►│ lazref_core (drawn)      ├─────┼─►│ lazref_trim      │
-     │ release on │◄─────┤ Q0 x8, Q1, Q2, Q3        │ vcas│  │ 5 binary units   │
+     │ release on │◄─────┤ Q0 x32, Q1 Q2 Q3 x4 each │ vcas│  │ 5 binary units   │
      │ R0 drop,   │ r0   │ R0..R5, R_L              ├─────┼─►│ into vl          │
      │ hold and   │ sense│ M0..M8 with cascodes     │ vl  │  │ R_F  vl -> vref  ├──► vref
      │ bypass     ├─byp──┼──────────────────────────┼─────┼─►│ C_F  vref -> vss │
@@ -420,13 +420,14 @@ code sweep picture of section 4.
 9. Drawn core
 =============
 
-The core is drawn by `layout/lazref_core.py` (klayout.db) and is 258,310 um2.
-It holds the PNP array in common centroid with a ring of dummies, R0 to R5
-and R_L as interleaved units with R2 the mirror image of R1, and M0 to M8 in
-common-centroid rows with dummy fingers. It has zero DRC errors in the
-KLayout and Magic decks and matches its schematic in LVS
+The core is drawn by `layout/lazref_core.py` (klayout.db). Its bounding box
+is 348.1 x 728.5 um, 253,568 um2. It holds the PNP array (Q0 of 32 units,
+Q1, Q2 and Q3 of four each) in common centroid with a ring of dummies, R0
+to R5 and R_L as interleaved units with R2 the mirror image of R1, and M0
+to M8 in common-centroid rows with dummy fingers. It has zero DRC errors in
+the KLayout and Magic decks and matches its schematic in LVS
 (`signoff/lazref_core.toml`). The wiring of R1 and R2's sections differs by
-at most 0.94 Ohm.
+at most 1.44 Ohm (the upper sections, 156.08 and 154.65 Ohm).
 
 .. figure:: lazref_core_layout.png
 

@@ -222,7 +222,7 @@ logic bench and the datasheet.
        and the divider feet meet on the axis. The layout script reports the
        wiring resistance of every section.
      - tests/test_layout_wiring.py holds each pair of sections within
-       10 Ohm. Met: the sections differ by at most 0.94 Ohm.
+       10 Ohm. Met: the sections differ by at most 1.44 Ohm (this revision).
    * - 15
      - The worst TC of 20 samples (54.9 ppm/C) implied a sigma near
        25 ppm/C, so a new set of seeds would fail one time in three.

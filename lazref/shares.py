@@ -18,8 +18,10 @@ def run_folder(out, group):
 
 
 def simulate(out, group, samples, jobs):
+    # On the schematic core: the extraction names its devices by number, so
+    # the groups, which go by instance name, can only be split there.
     command = ["signoff", "sim", CONFIG, "tc", "--corner", "tt", "--samples", str(samples),
-               "-j", str(jobs), "--out", str(run_folder(out, group))]
+               "--schematic", "-j", str(jobs), "--out", str(run_folder(out, group))]
     if group != "all":
         number = mismatch.GROUP_NAMES.index(group) + 1
         command += ["--at", f"mismatch_group={number}"]

@@ -16,6 +16,12 @@ ROW        = "tc_mismatch"
 BENCH      = "tc"
 REFUSED    = "trim logic failed the reading"
 FIGURES    = ("reading_mv", "tc_ppm", "slope_ppm")
+CURVE      = "curve.txt"
+TRIM_TEMP  = 27.0
+# trimmed V_REF at 27 C must lie within 600 mV +-0.3%, and the box TC of a
+# die within the tc_mismatch row's 60 ppm/C
+VREF_LOW_MV, VREF_HIGH_MV = 598.2, 601.8
+TC_LIMIT_PPM = 60.0
 
 FIGURE_LINE  = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 SAMPLE_WHERE = re.compile(r"\bsample (\d+)$")
@@ -33,6 +39,7 @@ class Sample:
     tc_ppm:     float = None
     slope_ppm:  float = None
     refused:    bool = False
+    vref27_mv:  float = None
 
     @property
     def failed(self):
@@ -93,6 +100,29 @@ def read_log(path, names=FIGURES):
     return figures, stopped, REFUSED in text
 
 
+def read_curve(path):
+    """Trimmed V_REF in mV at 27 C from the tc bench's curve.txt (a header
+    line, then temperature in C and V_REF in V on each line)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpreadError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["temp", "vref"]:
+        raise SpreadError(f"{path}: no header line 'temp vref'")
+    found = None
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 2:
+            raise SpreadError(f"{path}:{number}: expected two fields, got {fields}")
+        temp = finite(fields[0], f"{path}:{number}")
+        vref = finite(fields[1], f"{path}:{number}")
+        if abs(temp - TRIM_TEMP) < 1e-6:
+            found = vref * 1e3
+    if found is None:
+        raise SpreadError(f"{path}: no point at {TRIM_TEMP:g} C")
+    return found
+
+
 def collect(run_dir, samples, bench=BENCH, row=ROW):
     """One Sample for each of 1..samples, with its figures from its own log.
 
@@ -128,8 +158,15 @@ def collect(run_dir, samples, bench=BENCH, row=ROW):
                               f"log gives {tc_ppm}")
         if values and index not in values and tc_ppm is not None:
             raise SpreadError(f"sample {index}: a box TC in its log but none in values.csv")
+        vref27 = None
+        if tc_ppm is not None:
+            try:
+                vref27 = read_curve(folders[index] / CURVE)
+            except SpreadError as error:
+                raise SpreadError(f"sample {index}: {error}") from None
         found.append(Sample(index, figures.get("reading_mv"), tc_ppm,
-                            None if tc_ppm is None else figures.get("slope_ppm"), refused))
+                            None if tc_ppm is None else figures.get("slope_ppm"), refused,
+                            vref27))
     return found
 
 
@@ -149,6 +186,10 @@ class Spread:
     reading_sigma: float
     refused:       int
     failed_other:  int
+    over_limit:    int = 0
+    vref27_mean:   float = math.nan
+    vref27_sigma:  float = math.nan
+    vref27_outside: int = 0
 
     @property
     def refused_share(self):
@@ -167,6 +208,7 @@ def summarise(samples):
     slopes = [sample.slope_ppm for sample in with_tc if sample.slope_ppm is not None]
     worst = max(with_tc, key=lambda sample: sample.tc_ppm, default=None)
     refused = sum(1 for sample in samples if sample.failed and sample.refused)
+    trimmed = [sample.vref27_mv for sample in with_tc if sample.vref27_mv is not None]
     return Spread(
         samples=len(samples),
         with_tc=len(with_tc),
@@ -178,6 +220,11 @@ def summarise(samples):
         reading_sigma=sigma(readings),
         refused=refused,
         failed_other=sum(1 for sample in samples if sample.failed) - refused,
+        over_limit=sum(1 for sample in with_tc if sample.tc_ppm > TC_LIMIT_PPM),
+        vref27_mean=float(np.mean(trimmed)) if trimmed else math.nan,
+        vref27_sigma=sigma(trimmed),
+        vref27_outside=sum(1 for value in trimmed
+                           if not VREF_LOW_MV <= value <= VREF_HIGH_MV),
     )
 
 
@@ -192,6 +239,11 @@ def report(spread, title):
         ("mid-code reading, sigma", f"{spread.reading_sigma:.2f} mV"),
         ("refused by the trim logic", f"{spread.refused} ({100 * spread.refused_share:.1f}%)"),
         ("failed otherwise", f"{spread.failed_other}"),
+        (f"box TC over {TC_LIMIT_PPM:g} ppm/C", f"{spread.over_limit}"),
+        ("trimmed V_REF at 27 C, mean", f"{spread.vref27_mean:.3f} mV"),
+        ("trimmed V_REF at 27 C, sigma", f"{spread.vref27_sigma:.3f} mV"),
+        (f"trimmed V_REF outside {VREF_LOW_MV:g} to {VREF_HIGH_MV:g} mV",
+         f"{spread.vref27_outside}"),
     ]
     width = max(len(name) for name, _ in rows)
     return "\n".join([title, *(f"{name:<{width}}  {value}" for name, value in rows)]) + "\n"

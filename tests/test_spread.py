@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -62,7 +63,7 @@ def test_sample_without_a_value_counts_as_failed_never_dropped():
 
 def test_report_names_the_refused_share():
     text = spread.report(spread.summarise(spread.collect(CASES / "spread_good", 5)), "run")
-    assert "refused by the trim logic  1 (20.0%)" in text
+    assert re.search(r"refused by the trim logic +1 \(20\.0%\)", text)
     assert "box TC, worst" in text and "(sample 2)" in text
 
 
@@ -131,3 +132,74 @@ def test_box_tc_in_a_log_that_values_csv_lacks_fails(tmp_path):
     log.write_text("reading_mv = 601.000\ntc_ppm = 9.000\nslope_ppm = 9.000\n")
     with pytest.raises(SpreadError, match="sample 4"):
         spread.collect(tmp_path / "run", 5)
+
+
+# =============================================================================
+# Trimmed V_REF at 27 C and the count over the row's limit
+# =============================================================================
+
+def test_trimmed_vref_at_27_c_from_each_curve():
+    figures = spread.summarise(spread.collect(CASES / "spread_good", 5))
+    assert figures.vref27_mean == pytest.approx(601.0)
+    assert figures.vref27_sigma == pytest.approx(math.sqrt(2.0))
+    assert figures.vref27_outside == 1          # 602.0 mV, above the window
+    assert figures.over_limit == 0
+
+
+def test_trimmed_vref_below_the_window_in_the_other_order():
+    figures = spread.summarise(spread.collect(CASES / "spread_reversed", 2))
+    assert figures.vref27_mean == pytest.approx((598.0 + 600.5) / 2)
+    assert figures.vref27_outside == 1          # 598.0 mV, below the window
+
+
+def test_count_over_the_limit_in_either_order():
+    over = spread.Sample(1, 600.0, 61.0, 60.0, False, 600.0)
+    at = spread.Sample(2, 600.0, 60.0, -60.0, False, 600.0)
+    assert spread.summarise([over, at]).over_limit == 1
+    assert spread.summarise([at, over]).over_limit == 1
+
+
+def test_window_edges_are_inside():
+    samples = [spread.Sample(1, 600.0, 5.0, 5.0, False, 598.2),
+               spread.Sample(2, 600.0, 5.0, 5.0, False, 601.8),
+               spread.Sample(3, 600.0, 5.0, 5.0, False, 598.19),
+               spread.Sample(4, 600.0, 5.0, 5.0, False, 601.81)]
+    assert spread.summarise(samples).vref27_outside == 2
+
+
+def test_report_gives_the_trimmed_vref_and_the_count_over_the_limit():
+    text = spread.report(spread.summarise(spread.collect(CASES / "spread_good", 5)), "run")
+    assert "box TC over 60 ppm/C" in text
+    assert "trimmed V_REF at 27 C, mean" in text and "601.000 mV" in text
+    assert "trimmed V_REF outside 598.2 to 601.8 mV" in text
+
+
+def test_garbled_curve_fails(tmp_path):
+    shutil.copytree(CASES / "spread_reversed", tmp_path / "run")
+    curve = tmp_path / "run" / "spec" / "tc" / "tt_sample_2" / "curve.txt"
+    curve.write_text(curve.read_text().replace("0.600500", "0.6oo5"))
+    with pytest.raises(SpreadError, match="sample 2.*not a number"):
+        spread.collect(tmp_path / "run", 2)
+
+
+def test_curve_without_27_c_fails(tmp_path):
+    shutil.copytree(CASES / "spread_reversed", tmp_path / "run")
+    curve = tmp_path / "run" / "spec" / "tc" / "tt_sample_1" / "curve.txt"
+    curve.write_text("temp vref\n-40 0.597\n125 0.599\n")
+    with pytest.raises(SpreadError, match="sample 1.*no point at 27"):
+        spread.collect(tmp_path / "run", 2)
+
+
+def test_missing_curve_of_a_sample_with_a_box_tc_fails(tmp_path):
+    shutil.copytree(CASES / "spread_reversed", tmp_path / "run")
+    (tmp_path / "run" / "spec" / "tc" / "tt_sample_1" / "curve.txt").unlink()
+    with pytest.raises(SpreadError, match="sample 1.*missing"):
+        spread.collect(tmp_path / "run", 2)
+
+
+def test_curve_without_its_header_fails(tmp_path):
+    shutil.copytree(CASES / "spread_reversed", tmp_path / "run")
+    curve = tmp_path / "run" / "spec" / "tc" / "tt_sample_1" / "curve.txt"
+    curve.write_text("-40 0.597\n27 0.598\n")
+    with pytest.raises(SpreadError, match="header"):
+        spread.collect(tmp_path / "run", 2)

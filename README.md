@@ -24,7 +24,7 @@ The signal flow is shown below.
         │                │                             │                  │
   ┌─────┴──────┐  vg  ┌──┴───────────────────────┐ vg  │  ┌───────────────┴──┐
   │ start-up   ├─────►│ lazref_core (drawn)      ├─────┼─►│ lazref_trim      │
-  │ release on │◄─────┤ Q0 x8, Q1, Q2, Q3        │ vcas│  │ 5 binary units   │
+  │ release on │◄─────┤ Q0 x32, Q1 Q2 Q3 x4 each │ vcas│  │ 5 binary units   │
   │ R0 drop,   │ r0   │ R0..R5, R_L              ├─────┼─►│ into vl          │
   │ hold and   │ sense│ M0..M8 with cascodes     │ vl  │  │ R_F  vl -> vref  ├──► vref
   │ bypass     ├─byp──┼──────────────────────────┼─────┼─►│ C_F  vref -> vss │
@@ -218,15 +218,18 @@ row.
 
 `layout/lazref_core.py` writes `build/gds/lazref_core.gds` (`make layout`).
 It places the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` cell, read from
-`$PDK_ROOT` at build time, in a 5 x 5 array with Q1 at the centre, the eight
-Q0 around it, Q2 and Q3 symmetric in the middle row, and a ring of dummies.
-R0 to R5 and R_L are one row of 5.73 um res_xhigh_po bars. R1 and R2
-interleave about a common centre, and R2 is the mirror image of R1, jumpers
-and taps included. Their feet meet on the divider axis and return to the PNP
-collectors on a track of their own. M0 to M3 and M8 are interleaved in one
-common-centroid row with dummy fingers at both ends, and M4 to M7 follow in
-rows of their own. Every count and size is in one table at the top of the
-script. The core is 258,310 um2.
+`$PDK_ROOT` at build time, in two active rows inside a ring of dummies: the
+four Q1 units at the centre, four Q2 and four Q3 about the same centroid
+(Q3 the mirror image of Q2), and the 32 Q0 units on both sides. R0 to R5
+and R_L are one row of 5.73 um res_xhigh_po bars. R1 and R2, 16 sections
+each, tapped 7 sections above their feet, interleave about a common centre,
+and R2 is the mirror image of R1, jumpers and taps included. Their feet meet
+on the divider axis and return to the PNP collectors on a track of their
+own. M0 to M3 and M8 (W 1, two L 20 in series per finger) are interleaved
+in two common-centroid rows with dummy fingers at both ends, and M4 to M7
+follow in rows of their own. Every count and size is in one table at the
+top of the script. The core's bounding box is 348.1 x 728.5 um, 253,568
+um2 (an aspect ratio of 2.09).
 
 ![drawn core](doc/lazref_core_layout.png)
 
@@ -237,11 +240,11 @@ given in the next table (Ohm, from the drawn geometry).
 
 | section | R1 | R2 |
 |---|---|---|
-| feed | 2.711 | 2.035 |
-| upper | 26.257 | 26.069 |
-| tap | 2.450 | 2.450 |
-| lower | 14.868 | 13.930 |
-| return | 9.975 | 9.975 |
+| feed | 1.449 | 1.449 |
+| upper | 156.084 | 154.646 |
+| tap | 0.181 | 0.181 |
+| lower | 123.369 | 123.284 |
+| return | 8.264 | 8.264 |
 
 Magic's extraction (capacitance only) leaves every finger a device of its
 own, which ran the whole-circuit benches 6.6 times slower than the
@@ -259,8 +262,10 @@ results are recorded in the design notes with the run that made them.
 | target | what it runs | record |
 |---|---|---|
 | `make crossings` | function, stability and startup at six crossings of process, supply, temperature and passives, extracted core | design notes, section 2 |
-| `make mismatch` | tc at tt over 200 mismatch samples, with the spread of the mid-code reading, extracted core | design notes 1.29 |
-| `make mismatch-shares` | tc at tt over 20 samples with mismatch in one device group at a time (schematic) | design notes 1.29 |
+| `make mismatch` | tc at tt over 200 mismatch samples, with the spread of the mid-code reading, extracted core | design notes, section 3 (earlier revisions 1.29) |
+| `make mismatch-shares` | tc at tt over 20 samples with mismatch in one device group at a time, schematic core | design notes, section 3 (earlier revisions 1.29) |
+| `make bow` | tc at tt with and without R3 to R5, schematic core; the bow of each | design notes, section 3 |
+| `ngspice -b trim_carry.sp` in `benches/` | the trim units' error at the major carry over 200 kit mismatch draws, tt, 27 C | design notes, section 3 |
 | `make startup-mismatch` | start-up at -40 C over 20 samples with A0's offset in both signs | design notes 1.32 |
 | `make trim CORNER=c SAMPLE=k` | production trim of one simulated die, extracted core | datasheet section 5 |
 | `make sweeps` | model V_REF of every code every 5 C at each corner, `doc/model_sweeps.csv` and its picture | datasheet section 8 |
