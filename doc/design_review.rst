@@ -306,3 +306,79 @@ logic bench and the datasheet.
      - note
      - none needed
      - recorded for the datasheet.
+
+5. Review of the mismatch budget
+================================
+
+The mismatch budget of the plan (a lever for each term of the temperature
+coefficient's spread) was reviewed before it was built. The cases are
+listed in the next table. Results name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with result
+   * - 25
+     - Q1 of more units than Q2 and Q3 shifts V_NL by V_T ln 2 and takes
+       the mid-code V_REF below the function row.
+     - serious
+     - Q1, Q2 and Q3 of four units each against Q0 of 32; R0 retuned to
+       125.1 um on the extracted core.
+     - function and tc rows at every corner, and the bow of finding 24.
+       Met: @@FUNC@@; box TC @@TC@@; bow @@BOW@@.
+   * - 26
+     - The budget's levers reached about 21 ppm/C of slope sigma, not the
+       18 that passes a new set of 20 samples.
+     - serious
+     - A0's pair at eight times the shared amplifier's area with sinks and
+       top sources cut by area, R1 and R2 in 16 sections tapped at 7/16,
+       Q1 to Q0 of 4 to 32, the core mirror finger of W 1 two L 20.
+     - `make mismatch` (200 samples at tt, extracted core) and the
+       tc_mismatch row. @@MISMATCH@@
+   * - 27
+     - A re-close on the upper trim bits alone leaves moves of one LSB slow.
+     - serious
+     - The bypass re-closes on an edge of any trim bit.
+     - code_step, code_step_down, code_step_up and code_step_lsb (16 to 17)
+       at 27 C at every corner. Met: @@STEP@@.
+   * - 28
+     - Amplifiers biased from vg would carry four times their current with
+       the longer mirror finger, and A0's sinks at low gm/Id would keep its
+       output above vg at slow.
+     - serious
+     - The amplifiers take their bias from vbp, a diode fed by a copy of
+       vg; A0's sinks are two W 80 L 20 in series (gm/Id near 20) and its
+       fold cascodes three W 8 L 6 fingers.
+     - function bench (tail V_SD of each amplifier), amp_margin and supply
+       rows at every corner, and the crossings. Met: @@AMP@@.
+   * - 29
+     - A0's larger pair puts the tap poles near 0.14 MHz.
+     - minor
+     - A0's loop crosses at 40 kHz or below.
+     - stability_a0 at every corner and at the crossings, psrr row. Met:
+       @@STAB@@.
+   * - 30
+     - The model fitted A0's input error on the shared amplifier cell.
+     - minor
+     - The model's A0 term comes from a run of A0's own cell at its own tap
+       common mode and output level.
+     - model row at every corner. Met: @@MODEL@@.
+   * - 31
+     - Readings from 570.00 to 570.28 mV pass the function row and fail
+       trim.
+     - minor
+     - Recorded; the logic bench checks 57,029 (valid) and 57,028 (fail).
+     - trim_logic bench. Met: 0 failures in 22 checks.
+   * - 32
+     - Trimmed V_REF bends down above about 90 C by 0.25 to 0.4 mV, from
+       the bypass switch's junction leakage into the 32 MOhm vref node.
+     - minor
+     - Each leakage path into vref and vl is listed (design notes 1.43); a
+       PMOS across R_F returns the switch's junction current.
+     - leakage_bend row (tc bench) at every corner, limit +-50 uV. Met:
+       @@BEND@@.

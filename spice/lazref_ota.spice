@@ -1,8 +1,8 @@
 * =============================================================================
-* lazref_ota.spice      Folded-cascode amplifier for A0, A1 and A2
+* lazref_ota.spice      Folded-cascode amplifier of A1 and A2
 * =============================================================================
-* Every bias current is a copy of the core mirror finger (pfet W 1 L 8, about
-* 33 nA at vbp), so the amplifier draws nothing while vbp sits at vdd.
+* Every bias current is a copy of a pfet W 1 L 8 finger (about 33 nA at vbp),
+* so the amplifier draws nothing while vbp sits at vdd.
 
 .subckt lazref_ota vdd vss inp inn out vbp
 
@@ -85,6 +85,15 @@ xcasn_n  out        vcasn  fold_n     vss  sky130_fd_pr__nfet_01v8 w=8 l=6
 * mirror gate while fold_p stands above it. In operation fold_p sits about
 * 0.3 V below the mirror gate, so it is off (pA at 125 C against 133 nA).
 xmst     vdd        fold_p mirror     vss  sky130_fd_pr__nfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Output slew up. A folded cascode pulls its output up with the top source
+* alone (133 nA into the 58 or 80 pF of vn and vf), so an output that
+* overshot low recovers at about 2 mV/us. While the output side's sink is
+* starved, fold_n rises towards the tail, and this follower then passes the
+* pair's surplus to the output. In operation fold_n sits 0.2 V or more below
+* the output, so it is off. A0 has none: during the kick it would hold vg
+* up against the start-up circuit.
+xost     vdd        fold_n out        vss  sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------

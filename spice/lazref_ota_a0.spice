@@ -1,8 +1,9 @@
 * =============================================================================
 * lazref_ota_a0.spice      Folded-cascode amplifier of the core loop (A0)
 * =============================================================================
-* Same topology as lazref_ota, sized for offset and flicker noise. Every bias
-* current is a copy of a pfet W 1 L 8 finger at vbp (about 33 nA), so the
+* Same topology as lazref_ota, sized for offset and flicker noise and with a
+* tail of about 6 uA for the core loop's speed. Every bias current is a copy
+* of pfet fingers at vbp (a W 1 L 8 finger carries about 33 nA), so the
 * amplifier draws nothing while vbp sits at vdd.
 
 .subckt lazref_ota_a0 vdd vss inp inn out vbp
@@ -15,16 +16,19 @@
 * for 25 us after release)
 xbias    vcasn      vbp    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=8
 + m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 40 in three stacks, fold nodes near 0.16 V
-xdn_1    vcasn      vcasn  vcasn_low  vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=3 mult=3
+* L 40 in six stacks at about 33 nA each. The fold nodes sit lower than in
+* A1 and A2, which the wider sinks below allow, so A0's output keeps its
+* 80 dB range down to the 0.33 V of vg at ss, 1.62 V, -40 C with low
+* resistors (three stacks left 43 mV of margin there, nine 27 mV)
+xdn_1    vcasn      vcasn  vcasn_low  vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=6 mult=6
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn_2    vcasn_low  vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=3 mult=3
+xdn_2    vcasn_low  vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=6 mult=6
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* copy into the vcasp diode, three stacks
-xref_1   vcasp      vcasn  ref_low    vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=3 mult=3
+* copy into the vcasp diode, six stacks, the same 0.2 uA
+xref_1   vcasp      vcasn  ref_low    vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=6 mult=6
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_2   ref_low    vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=3 mult=3
+xref_2   ref_low    vcasn  vss        vss  sky130_fd_pr__nfet_01v8 w=1 l=20 m=6 mult=6
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L 40 in three stacks, about 0.24 V across the top sources
 xdp_1    vcasp      vcasp  vcasp_high vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 m=3 mult=3
@@ -66,25 +70,26 @@ xinn_4   fold_n     inn    tail       tail sky130_fd_pr__pfet_01v8 w=120 l=1.5
 * -----------------------------------------------------------------------------
 * Folding mirror
 * -----------------------------------------------------------------------------
-* Each sink is two W 80 L 20 in series (W/L 2, 3200 um2). At gm/Id near 20
-* it saturates with about 0.12 V across it at ss and -40 C, and its area
-* holds its offset at the input to about 0.7 of the pair's.
-xsink_p1 fold_p     mirror stack_p    vss  sky130_fd_pr__nfet_01v8 w=80 l=20
+* Each sink is two W 80 L 20 in series, twice in parallel (W/L 4, 6400 um2),
+* at about 3 uA. The width keeps gm/Id high and the saturation voltage low
+* for the output range at 3 uA, and the area holds its offset at the input
+* below the pair's.
+xsink_p1 fold_p     mirror stack_p    vss  sky130_fd_pr__nfet_01v8 w=80 l=20 m=2 mult=2
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsink_p2 stack_p    mirror vss        vss  sky130_fd_pr__nfet_01v8 w=80 l=20
+xsink_p2 stack_p    mirror vss        vss  sky130_fd_pr__nfet_01v8 w=80 l=20 m=2 mult=2
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsink_n1 fold_n     mirror stack_n    vss  sky130_fd_pr__nfet_01v8 w=80 l=20
+xsink_n1 fold_n     mirror stack_n    vss  sky130_fd_pr__nfet_01v8 w=80 l=20 m=2 mult=2
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsink_n2 stack_n    mirror vss        vss  sky130_fd_pr__nfet_01v8 w=80 l=20
+xsink_n2 stack_n    mirror vss        vss  sky130_fd_pr__nfet_01v8 w=80 l=20 m=2 mult=2
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* L 6 for gain down to 0.3 V out, three W 8 fingers for the 3 uA of the
-* six-microamp tail, so the fold nodes stay near 0.16 V and the fold poles
-* high
+* L 6 for gain down to 0.3 V out, six W 8 fingers for the 3 uA of the
+* six-microamp tail, so they run at a low inversion level with a small
+* saturation voltage, and the fold poles stay high
 xcasn_p  mirror     vcasn  fold_p     vss  sky130_fd_pr__nfet_01v8 w=8 l=6
-+ m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcasn_n  out        vcasn  fold_n     vss  sky130_fd_pr__nfet_01v8 w=8 l=6
-+ m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Mirror start-up: at power-up the sink gates charge from the top source
 * alone (133 nA into tens of pF), the fold nodes rise to the tail and the
