@@ -8,7 +8,7 @@ Lazref 600 mV curvature-compensated reference datasheet
 Lazref is a 600 mV current-mode bandgap reference with production trim for
 SKY130, the quiet reference of the LDO and buck error amplifiers of a
 power-management chip. It runs from 1.62 to 1.98 V over -40 to 125 C and
-draws about 24 uA.
+draws about 30 uA.
 
 A Banba core sums a PTAT current (V_T ln 8 / R0) and a CTAT current
 (V_EB / R1) into I_REF. Two equal curvature transistors, Q2 and Q3, run at
@@ -252,9 +252,12 @@ of I_REF and the units carry 1, 2, 4, 8 and 16 three-hundredths, so code 16
 is nominal and one step is 0.33%. Readings at code 16 from 570.29 to
 635.07 mV trim to within 0.20% by the law. The fail threshold of 0.20%
 leaves room for the units' own error (budget 0.08%) inside the
-specification's 0.3%. Under mismatch the units' error at the major carry
-(code 16 to 15) can exceed that budget (design note 1.40). The units measured in the model's mirror run at tt
-are 1.049, 2.024, 4.008, 8.014 and 16.022 LSB, and M8 is 284.015 LSB.
+specification's 0.3%. Every unit is built of the core's mirror finger (W 1,
+two L 20 in series), and over 200 draws of the kit's mismatch at tt the
+error at the major carry (code 16 to 15) has a sigma of 0.095 LSB (design
+notes 3.3). The units measured in the model's mirror run at tt
+(`signoff sim signoff/lazref.toml model --corner tt`) are 0.986, 1.976,
+4.006, 8.010 and 16.016 LSB, and M8 is 284.015 LSB.
 
 5.2 Procedure
 -------------
@@ -263,21 +266,20 @@ The tester reads V_REF at code 16 and 27 C, sends the reading in units of
 10 uV with even parity and pulses start. After 33 clock cycles the logic
 asserts valid with the code, or fail. A tie keeps the lower code. The code
 is applied to trim0..4, and V_REF must be read again no sooner than 10 ms
-later, because after the bypass has opened V_REF follows a code change
-through R_F and C_F (about 2 ms at tt and 2.5 ms with high resistors and
-capacitors). The largest moves settle within 0.1% in 7.99 ms (16 to 0) and
-7.66 ms (16 to 31) at tt, but the move to 0 takes 10.09 ms at slow, so at
-slow a die that needs code 0 is read just outside 0.1% of its final value,
-well within the 0.3% window (rows code_step_down and code_step_up, design
-note 1.39).
+later. An edge of any trim bit closes the start-up bypass across R_F again
+for about 200 us, so C_F follows the new code through R_L, and every move
+settles within 0.1% in well under the wait (rows code_step, code_step_down,
+code_step_up and code_step_lsb in section 3).
 
 `make trim CORNER=c SAMPLE=k` runs the procedure on a simulated die of the
 extracted core (`sweeps/trim.toml`): it reads V_REF at code 16, computes the
 code with the RTL in Icarus, applies it in one transient, waits 10 ms and
 verifies. SAMPLE=0 is the die without mismatch, and SAMPLE=k is mismatch
 sample k of the sign-off draw. It exits non-zero when the logic raises fail
-or the verify reading lies outside 600 mV +-0.3%. The recorded runs are
-given in the next table.
+or the verify reading lies outside 600 mV +-0.3%. The runs in the next
+table were recorded on the revision before the matching revision (design
+notes 1.42) and were not repeated on this one; the 200-sample run of
+design notes section 3.1 gives this revision's trimmed V_REF at 27 C.
 
 =========================== ========== ==== =========== =========
 Command                     Reading    Code Verify      Settling
@@ -301,8 +303,10 @@ is R_F plus R_L, 32.2 MOhm at tt (27.4 MOhm at fast, 37.0 MOhm at slow, from
 the model's resistor runs). A current drawn by the load moves V_REF by
 32 uV per pA at tt, so a load that leaks 10 pA costs 0.32 mV (0.05%) and
 20 pA costs 0.1%. The pin is meant for a MOS gate. The output's own bypass
-switch already draws 7.6 pA from vref at 125 C, which the figures of
-section 3 include. A load that leaks more than about 5 pA at 125 C adds
+switch draws 7.6 pA from vref at 125 C through its junction, and a PMOS of
+the same size across R_F returns 1.0 to 1.04 times that from 80 to 125 C
+(design notes 1.43), so the bend it caused is below 10 uV at every corner
+(leakage_bend row). A load that leaks more than about 5 pA at 125 C adds
 more than 0.16 mV there, which must be budgeted against the accuracy and TC
 rows, or the output must be buffered. Capacitance on vref adds to
 C_F and slows the settling after a code change and at start-up.
@@ -370,9 +374,9 @@ lazref_core resistors     R0 to R5, R_L and the tap ratio at the core's node
 lazref_core mirrors and   gate voltages, M8 and unit ratios, their drift and
 lazref_trim               supply term, leakage into vl and vref, DC load of
                           the gate nets
-lazref_ota, three copies  input error of A0, A1 and A2 at their tap common
-                          mode, output voltage and gate-net load, and at a
-                          supply 50 mV higher
+lazref_ota_a0 and         input error of A0 (its own cell), A1 and A2 at
+lazref_ota, twice         their tap common mode, output voltage and
+                          gate-net load, and at a supply 50 mV higher
 lazref_startup alone      hold delay after release
 lazref_trim, AC           C_F
 ========================= =================================================
