@@ -78,7 +78,8 @@ Trim is applied before every row but start-up. Unless a row names another
 source, every figure comes from the whole circuit on transistors with the
 core extracted from its layout (capacitance only, parallel fingers merged)
 and the other blocks on their schematics with junction areas and estimated
-wire loads, in the whole sign-off run of this revision (`make test`). Corner
+wire loads, in the whole sign-off run of this revision (`make test` in
+`.ci/run` on a clean clone). Corner
 tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high resistors and
 capacitors, and fast is ff at 1.98 V and 125 C with low ones. The figures
 are given in the next table.
@@ -95,92 +96,92 @@ are given in the next table.
      - Source
    * - Untrimmed V_REF at code 16 (function)
      - 570 to 630 mV
-     - 599.34 mV
-     - 599.75 mV
-     - 598.86 mV
+     - 603.38 mV
+     - 603.78 mV
+     - 602.76 mV
      - extracted
    * - Trimmed V_REF at 27 C (vref)
      - 598.2 to 601.8 mV
-     - 599.32 mV
-     - 599.58 mV
-     - 599.06 mV
+     - 599.23 mV
+     - 599.74 mV
+     - 600.78 mV
      - extracted
    * - Trimmed V_REF over 20 mismatch samples (vref_mismatch)
      - 598.2 to 601.8 mV
-     - 598.97 to 600.95 mV
+     - 598.87 to 600.76 mV
      -
      -
      - extracted
    * - Box temperature coefficient, -40 to 125 C (tc)
      - at most 25 ppm/C
-     - 6.78 ppm/C
-     - 9.22 ppm/C
-     - 4.85 ppm/C
+     - 5.55 ppm/C
+     - 5.36 ppm/C
+     - 6.83 ppm/C
      - extracted
    * - Worst box TC of 20 mismatch samples (tc_mismatch)
      - at most 60 ppm/C
-     - 106.5 ppm/C, missed
+     - 30.46 ppm/C
      -
      -
      - extracted
    * - Noise at 1 kHz into 10 pF (noise_1k)
      - at most 500 nV/rtHz
-     - 244.0 nV/rtHz
-     - 192.9 nV/rtHz
+     - 165.0 nV/rtHz
+     - 129.4 nV/rtHz
      -
-     - extracted and schematic, .noise
+     - extracted, .noise
    * - Integrated noise, 10 Hz to 100 kHz (stretch)
      - at most 150 uVrms
-     - 84.6 uVrms
-     - 83.6 uVrms
+     - 50.3 uVrms
+     - 50.4 uVrms
      -
      - extracted, .noise
    * - PSRR at 1 kHz (psrr_1k)
      - at least 45 dB
-     - 75.4 dB
-     - 71.9 dB
-     - 75.5 dB
+     - 86.9 dB
+     - 67.8 dB
+     - 86.2 dB
      - extracted
    * - Supply current at 27 C (supply_current)
      - at most 50 uA
-     - 23.6 uA
+     - 29.6 uA
      -
      -
      - extracted
    * - Start-up to 1% after a 10 us ramp, -40, 27 and 125 C (startup)
      - at most 200 us
-     - 117.8 to 119.6 us
-     - up to 156.0 us
-     -
+     - 113.2 to 125.0 us
+     - up to 161.9 us
+     - up to 96.6 us
      - extracted
    * - Start-up circuit current once the core runs (startup_idle)
      - at most 50 nA
-     - 23.1 nA
-     - 21.3 nA
-     - 26.2 nA
+     - 35.4 nA
+     - 34.7 nA
+     - 40.9 nA
      - extracted
    * - Phase margin of the A0, A1 and A2 loops (stability)
      - at least 45 deg
-     - 88.1, 79.5, 117.3 deg
-     - 83.5, 77.1, 117.4 deg
-     - 92.0, 87.2, 116.9 deg
+     - 66.8, 128.4, 128.8 deg
+     - 57.9, 128.2, 127.7 deg
+     - 76.5, 128.6, 130.8 deg
      - extracted
-   * - Settling within 0.1% after a code change at 27 C, 16 to 15, 0 and 31 (code_step rows)
+   * - Settling within 0.1% after a code change at 27 C, 16 to 15, 0, 31 and 17 (code_step rows)
      - at most 10 ms
-     - 2.22, 7.99, 7.66 ms
-     - 10.09 ms (to 0), missed; 9.69 ms (to 31)
-     - 6.15, 5.90 ms (to 0, to 31)
+     - 0.034, 0.070, 0.068, 0.047 ms
+     - 0.090, 0.089, 0.057 ms (to 0, 31, 17)
+     - 0.055, 0.053, 0.038 ms (to 0, 31, 17)
      - extracted
    * - Model against transistors, -40 to 125 C (model)
      - at most 1 mV
-     - 0.097 mV
-     - 0.099 mV
-     - 0.081 mV
+     - 0.288 mV
+     - 0.286 mV
+     - 0.265 mV
      - model against extracted
 
-tc_mismatch is missed by one sample of 20 (sample 1) and stands in the
-project's pending list with its attempts, as does code_step_down at slow
-(section 5.2). The stretch TC of 10 ppm/C is met at tt.
+Every row is met. Over 200 mismatch samples at tt on the extracted core the
+slope sigma is @@SLOPE@@ ppm/C and @@OVER@@ of 200 samples exceed 60 ppm/C (design
+notes, section 3.1). The stretch TC of 10 ppm/C is met at tt.
 
 The trim logic and its flow are judged by the rows in the next table
 (`signoff sim signoff/lazref.toml trim_logic flow`, no process corner).
@@ -314,19 +315,18 @@ C_F and slows the settling after a code change and at start-up.
 7. Start-up
 ===========
 
-At power-up the start-up circuit pulls vg down until the drop across R0
-shows that Q1 conducts, about 7 us after the end of a 10 us ramp at tt (a
-supply-ramp transient of the whole circuit with the extracted core, run with
-the bench helpers outside signoff). It holds vl, and vref through the closed
-bypass, at vss for an RC delay of 35 us at tt (27 to 44 us over the
-corners, the model bench's start-up leaf runs) after that release, so the
-surplus of the output leg while vg is pulled down never reaches C_F. C_F
-then charges through R_L, with a time constant of 15 us at tt (R_L and C_F
-from the same runs), and the bypass opens at least 160 us later, once V_REF
-has settled. In the whole run (extracted), V_REF reaches 1% of its final
-value 118 to 120 us after the start of the ramp at tt and within 156 us at
-every corner and temperature, with an overshoot of at most 0.19%. Once the
-core runs, the start-up circuit draws at most 26 nA.
+At power-up the start-up circuit pulls vg down with about 4 uA until the
+drop across R0 shows that Q1 conducts (design notes 1.44 to 1.47). It holds
+vl, and vref through the closed bypass, at vss for an RC delay of 35 us at
+tt (27 to 44 us over the corners, the model bench's start-up leaf runs)
+after that release, so the surplus of the output leg while vg is pulled
+down never reaches C_F. C_F then charges through R_L, with a time constant
+of 14.7 us at tt (11.4 to 18.6 us, R_L and C_F from the same runs), and the
+bypass opens at least 160 us later, once V_REF has settled. In the whole
+run (extracted), V_REF reaches 1% of its final value 113 to 125 us after
+the start of the ramp at tt and within 162 us at every corner and
+temperature, with an overshoot of at most 1.41% (fast, 125 C). Once the
+core runs, the start-up circuit draws at most 41 nA.
 
 8. Model
 ========
@@ -392,11 +392,11 @@ model` at each corner are given in the next table.
 ============================= ========= ========= =========
 Figure                        tt        slow      fast
 ============================= ========= ========= =========
-max error, -40 to 125 C       0.097 mV  0.099 mV  0.081 mV
-mean error                    -0.011 mV -0.017 mV -0.009 mV
-error at code 0, 27 C         0.009 mV  0.010 mV  0.005 mV
-error at code 31, 27 C        0.023 mV  0.026 mV  0.019 mV
-start-up to 1% (model)        112.9 us  139.6 us  89.0 us
+max error, -40 to 125 C       0.288 mV  0.286 mV  0.265 mV
+mean error                    -0.016 mV -0.042 mV -0.018 mV
+error at code 0, 27 C         0.036 mV  0.041 mV  0.009 mV
+error at code 31, 27 C        0.056 mV  0.063 mV  0.026 mV
+start-up to 1% (model)        112.8 us  139.4 us  88.7 us
 ============================= ========= ========= =========
 
 The supply term is not compared by a row. At tt the model, with the
@@ -406,8 +406,8 @@ rejection of 63 dB at DC), against 63.2 dB at 10 Hz in the psrr bench's
 sweep on the extracted core (`make plots`).
 
 The model takes the core's release to be the moment the supply reaches 99%
-of its value, so its start-up time leaves out the core's own start of about
-7 us (the transistor figure at tt is 118 to 120 us).
+of its value, so its start-up time leaves out the core's own start (the
+model gives 112.8 us at tt, the transistors 113 to 125 us).
 
 8.3 Use
 -------

@@ -330,7 +330,7 @@ listed in the next table. Results name the run that made them.
      - Q1, Q2 and Q3 of four units each against Q0 of 32; R0 retuned to
        125.1 um on the extracted core.
      - function and tc rows at every corner, and the bow of finding 24.
-       Met: @@FUNC@@; box TC @@TC@@; bow @@BOW@@.
+       Met: function 603.38 mV at tt, 602.76 to 603.78 mV over the corners; box TC 5.55 ppm/C at tt (6.83 ppm/C at fast); bow 122 uV with R3 to R5 and 2767.5 uV without them at tt, 95.6% removed (`make bow`, schematic core).
    * - 26
      - The budget's levers reached about 21 ppm/C of slope sigma, not the
        18 that passes a new set of 20 samples.
@@ -345,7 +345,7 @@ listed in the next table. Results name the run that made them.
      - serious
      - The bypass re-closes on an edge of any trim bit.
      - code_step, code_step_down, code_step_up and code_step_lsb (16 to 17)
-       at 27 C at every corner. Met: @@STEP@@.
+       at 27 C at every corner. Met: 16 to 15 in 0.034 ms at tt; 16 to 0, 31 and 17 within 0.090, 0.089 and 0.057 ms at slow, the worst corner.
    * - 28
      - Amplifiers biased from vg would carry four times their current with
        the longer mirror finger, and A0's sinks at low gm/Id would keep its
@@ -355,19 +355,19 @@ listed in the next table. Results name the run that made them.
        vg; A0's sinks are two W 80 L 20 in series (gm/Id near 20) and its
        fold cascodes three W 8 L 6 fingers.
      - function bench (tail V_SD of each amplifier), amp_margin and supply
-       rows at every corner, and the crossings. Met: @@AMP@@.
+       rows at every corner, and the crossings. Met: amp_margin 92.8 mV at slow (341.4 mV at tt), 55.7 mV at the worst crossing (ss, 1.62 V, -40 C, low resistors and capacitors); each tail's V_SD 295 mV or more at slow; supply 29.6 uA at tt.
    * - 29
      - A0's larger pair puts the tap poles near 0.14 MHz.
      - minor
      - A0's loop crosses at 40 kHz or below.
      - stability_a0 at every corner and at the crossings, psrr row. Met:
-       @@STAB@@.
+       A0 57.9 deg at slow, 66.8 at tt, 76.5 at fast, 56.0 at the worst crossing (crossover 15 to 32 kHz); PSRR at 1 kHz 67.8 dB at slow.
    * - 30
      - The model fitted A0's input error on the shared amplifier cell.
      - minor
      - The model's A0 term comes from a run of A0's own cell at its own tap
        common mode and output level.
-     - model row at every corner. Met: @@MODEL@@.
+     - model row at every corner. Met: 0.288 mV at tt, 0.286 mV at slow, 0.265 mV at fast.
    * - 31
      - Readings from 570.00 to 570.28 mV pass the function row and fail
        trim.
@@ -381,4 +381,4 @@ listed in the next table. Results name the run that made them.
      - Each leakage path into vref and vl is listed (design notes 1.43); a
        PMOS across R_F returns the switch's junction current.
      - leakage_bend row (tc bench) at every corner, limit +-50 uV. Met:
-       @@BEND@@.
+       -8.3 uV at tt, -9.6 uV at slow, -7.1 uV at fast (224 uV before the cancel).

@@ -107,6 +107,20 @@ BLOCK_OPTIONS = ".options reltol=1e-7 vntol=1e-10 abstol=1e-15"
 # 1e-7; 1e-6, as in the temperature sweeps of the benches, still leaves each
 # node within 1 uV.
 MIRROR_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15"
+# With one divider unit shorted (the planted fault) the run at fast and the
+# higher supply finds no point at 1e-6 either; 1e-5 (6 uV at V_REF) does.
+MIRROR_RETRY_OPTIONS = ".options reltol=1e-5 vntol=1e-10 abstol=1e-15"
+
+
+def run_block_retried(corner, name, body, control):
+    """The mirror run at MIRROR_OPTIONS, and once more at the looser
+    MIRROR_RETRY_OPTIONS if ngspice finds no operating point. A second
+    failure is raised."""
+    try:
+        return run_block(corner, name, body, control, MIRROR_OPTIONS)
+    except BenchError as error:
+        print(f"# {name}: {error}; run again at {MIRROR_RETRY_OPTIONS[len('.options '):]}")
+        return run_block(corner, name, body, control, MIRROR_RETRY_OPTIONS)
 
 
 def block_deck(corner, name, body, control, options=BLOCK_OPTIONS):
@@ -328,9 +342,10 @@ def mirror_run(corner, point, supply):
                 "vmvf_div"]
     vectors = (["v(vg)", "v(vn)", "v(vf)", "v(vbp)", "i(vma)", "i(vmr0_top)", "i(vmvl)", "i(vmw0)"]
                + [f"i(vmu{code})" for code in codes] + [f"i({name})" for name in ammeters])
-    data = run_block(corner, f"mirrors_{supply:.3f}".replace(".", "p"), "\n".join(body),
-                     temperature_sweep(f"mirrors_{supply:.3f}".replace(".", "p"), vectors),
-                     MIRROR_OPTIONS)
+    data = run_block_retried(corner, f"mirrors_{supply:.3f}".replace(".", "p"),
+                             "\n".join(body),
+                             temperature_sweep(f"mirrors_{supply:.3f}".replace(".", "p"),
+                                               vectors))
 
     leg = -data["i(vma)"]
     result = {"vg": data["v(vg)"], "vn": data["v(vn)"], "vf": data["v(vf)"],

@@ -188,3 +188,27 @@ def test_model_output_garbled_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "run_model", lambda *args: "model done\n")
     with pytest.raises(BenchError):
         model.model_points(tmp_path, None, [(1.8, 27.0, 16)])
+
+
+def test_mirror_run_retried_once_at_the_looser_tolerance(monkeypatch):
+    seen = []
+
+    def fake_run(corner, name, body, control, options):
+        seen.append(options)
+        if len(seen) == 1:
+            raise model.BenchError("mirrors: Warning: source stepping failed")
+        return {"ok": True}
+
+    monkeypatch.setattr(model, "run_block", fake_run)
+    assert model.run_block_retried(None, "mirrors", "", "") == {"ok": True}
+    assert seen == [model.MIRROR_OPTIONS, model.MIRROR_RETRY_OPTIONS]
+    assert "reltol=1e-6" in seen[0] and "reltol=1e-5" in seen[1]
+
+
+def test_mirror_run_failing_twice_fails(monkeypatch):
+    def fake_run(corner, name, body, control, options):
+        raise model.BenchError("mirrors: Warning: source stepping failed")
+
+    monkeypatch.setattr(model, "run_block", fake_run)
+    with pytest.raises(model.BenchError):
+        model.run_block_retried(None, "mirrors", "", "")
