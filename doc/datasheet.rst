@@ -180,8 +180,9 @@ are given in the next table.
      - model against extracted
 
 Every row is met. Over 200 mismatch samples at tt on the extracted core the
-slope sigma is @@SLOPE@@ ppm/C and @@OVER@@ of 200 samples exceed 60 ppm/C (design
-notes, section 3.1). The stretch TC of 10 ppm/C is met at tt.
+slope sigma is 20.16 ppm/C and 1 of 200 samples exceeds 60 ppm/C (design
+notes, section 3.1); both come from sample 179, whose -40 C point is a
+false point of the sweep, and without it the slope sigma is 15.55 ppm/C. The stretch TC of 10 ppm/C is met at tt.
 
 The trim logic and its flow are judged by the rows in the next table
 (`signoff sim signoff/lazref.toml trim_logic flow`, no process corner).

@@ -339,7 +339,12 @@ listed in the next table. Results name the run that made them.
        top sources cut by area, R1 and R2 in 16 sections tapped at 7/16,
        Q1 to Q0 of 4 to 32, the core mirror finger of W 1 two L 20.
      - `make mismatch` (200 samples at tt, extracted core) and the
-       tc_mismatch row. @@MISMATCH@@
+       tc_mismatch row. Met: the row's 20 samples from 5.33 to 30.46 ppm/C
+       (whole run). Over 200 samples a slope sigma of 20.16 ppm/C and
+       1 sample over 60 ppm/C, both from a false sweep point at -40 C in
+       sample 179; 15.55 ppm/C and none without it (design notes 3.1).
+       The budget's 18 ppm/C is met only with that sample set aside, and
+       the end-point check of the sweep is open.
    * - 27
      - A re-close on the upper trim bits alone leaves moves of one LSB slow.
      - serious

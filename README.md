@@ -44,7 +44,7 @@ opens at least 160 us later, once V_REF has settled.
 
 The table below gives each row with its figure from the whole sign-off run
 of this revision (`make test`, which runs every configuration in `signoff/`).
-That run, `.ci/run` on a clean clone with an empty HOME, took @@CITIME@@ on
+That run, `.ci/run` on a clean clone with an empty HOME, took 45 min 28 s on
 8 cores while the 200-sample mismatch run of design notes 3.1 shared the
 machine with it (four ngspice jobs beside it), so the figure overstates a
 CI run on its own; the rows of `signoff/lazref.toml` alone took 19.5
@@ -67,7 +67,7 @@ is ss at 1.62 V and -40 C with high resistors and capacitors, fast is ff at
 | tc_mismatch, 20 samples at tt | at most 60 ppm/C | 5.33 to 30.46 ppm/C | | extracted |
 | tc_stretch (stretch) | at most 10 ppm/C | 5.55 ppm/C | | extracted |
 | noise_1k into 10 pF | at most 500 nV/rtHz | 165.0 nV/rtHz | 165.0 nV/rtHz (tt) | extracted, .noise |
-| noise_1k_schematic into 10 pF | at most 500 nV/rtHz | @@NS_TT@@ | @@NS_W@@ | schematic, .noise |
+| noise_1k_schematic into 10 pF | at most 500 nV/rtHz | 165.0 nV/rtHz | 165.0 nV/rtHz (tt) | schematic, .noise |
 | noise_integrated, 10 Hz to 100 kHz (stretch) | at most 150 uVrms | 50.3 uVrms | 50.4 uVrms (slow) | extracted, .noise |
 | psrr_1k | at least 45 dB | 86.9 dB | 67.8 dB (slow) | extracted |
 | supply_current | at most 50 uA | 29.6 uA | | extracted |
@@ -108,8 +108,10 @@ caught: the layout fault by LVS, the start-up fault by startup_overshoot,
 the divider fault (one unit short in D's divider) by the model row, and the
 logic fault (a tie that keeps the higher code) by the trim logic bench.
 `signoff/pending` is empty: every row is met. Over 200 mismatch samples at
-tt on the extracted core the slope sigma is @@SLOPE@@ ppm/C and @@OVER@@ samples
-exceed 60 ppm/C (design notes, section 3.1).
+tt on the extracted core the slope sigma is 20.16 ppm/C and 1 sample
+exceeds 60 ppm/C (design notes, section 3.1); both come from sample 179,
+whose -40 C point is a false point of the sweep, and without it the slope
+sigma is 15.55 ppm/C and no sample exceeds 60 ppm/C.
 
 ## 3. Set-up
 
