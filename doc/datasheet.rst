@@ -221,7 +221,9 @@ The trim logic and its flow are judged by the rows in the next table
 
 Each curve comes from `signoff sim` on the whole circuit with the extracted
 core (`make plots`), except the sweep of every code, which comes from the
-model (`make sweeps`).
+model (`make sweeps`). The pictures were made on the revision before the
+matching revision and were not remade on this one; the figures of section 3
+are this revision's.
 
 .. figure:: lazref_vref_temperature.png
 

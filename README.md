@@ -107,7 +107,7 @@ KLayout and Magic decks and matches its schematic in LVS
 caught: the layout fault by LVS, the start-up fault by startup_overshoot,
 the divider fault (one unit short in D's divider) by the model row, and the
 logic fault (a tie that keeps the higher code) by the trim logic bench.
-`signoff/pending` is empty: every row is met. Over 200 mismatch samples at
+Every row is met. `signoff/pending` holds one project row: the slope sigma of the 200-sample run against the plan's budget. Over 200 mismatch samples at
 tt on the extracted core the slope sigma is 20.16 ppm/C and 1 sample
 exceeds 60 ppm/C (design notes, section 3.1); both come from sample 179,
 whose -40 C point is a false point of the sweep, and without it the slope
@@ -181,10 +181,10 @@ step is 0.33%. The production procedure reads V_REF at code 16 and 27 C in
 units of 10 uV, computes the code with `rtl/lazref_trim_calc.sv`, applies it
 and verifies. The logic fails a reading whose best code leaves more than
 0.20% of predicted error, or whose parity is wrong, so valid readings run
-from 570.29 to 635.07 mV. The verify reading must wait 10 ms after the
-code change, because V_REF follows the change through the output filter
-(about 2 ms time constant). The move from 16 to 0 takes 10.09 ms at slow,
-so that row stands in `signoff/pending` (design notes 1.39). `python3 -m lazref.trim READING_MV` gives the code for
+from 570.29 to 635.07 mV. The verify reading waits 10 ms after the code
+change. An edge of any trim bit closes the bypass across R_F again for
+about 200 us, so every move settles within 0.1% in under 0.1 ms (the
+code_step rows). `python3 -m lazref.trim READING_MV` gives the code for
 a reading, and `make trim CORNER=tt SAMPLE=k` runs the whole procedure on a
 simulated die (datasheet section 5). `benches/trim_logic_tb.sv` is the
 logic's self-checking testbench, and `flow/` holds the stock OpenROAD flow's
@@ -198,11 +198,16 @@ are in the datasheet, section 8.
 
 ## 6. Amplifier
 
-A0, A1 and A2 are one PMOS-input folded-cascode amplifier (`spice/lazref_ota.spice`),
-biased from a core mirror gate and loaded by its compensation capacitor. Its
-own decks, `benches/ota_tt.sp`, `ota_ss.sp`, `ota_ff.sp` and `ota_offset.sp`, run
-with `ngspice -b` from `benches/`. They are not part of CI. The next table
-gives their figures with 25 pF to vdd, as a follower (schematic).
+A1 and A2 are one PMOS-input folded-cascode amplifier (`spice/lazref_ota.spice`),
+and A0 has a cell of its own with the same topology (`spice/lazref_ota_a0.spice`):
+an input pair of eight times the area, wider folding sinks, top sources of
+sixteen times the area and a tail of about 6 uA. All three take their bias
+from vbp, a diode fed by a copy of vg. Their own decks, `benches/ota_tt.sp`,
+`ota_ss.sp`, `ota_ff.sp`, `ota_offset.sp` and the `ota_a0_*.sp` set, run with
+`ngspice -b` from `benches/`. They are not part of CI. The next table gives
+the shared amplifier's figures with 25 pF to vdd, as a follower
+(schematic), from the revision before the start-up aids of design notes
+1.45 and 1.49; it was not rerun on this one.
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C |
 |---|---|---|---|
