@@ -44,11 +44,11 @@ opens at least 160 us later, once V_REF has settled.
 
 The table below gives each row with its figure from the whole sign-off run
 of this revision (`make test`, which runs every configuration in `signoff/`).
-That run, `.ci/run` on a clean clone with an empty HOME, took 45 min 28 s on
-8 cores while the 200-sample mismatch run of design notes 3.1 shared the
-machine with it (four ngspice jobs beside it), so the figure overstates a
-CI run on its own; the rows of `signoff/lazref.toml` alone took 19.5
-minutes on an idle machine, on the netlist before the last amplifier changes of design notes 1.49. Unless the source says schematic, every figure comes from the whole circuit with the
+That run, `.ci/run` on a clean clone with an empty HOME (commit after the
+model's retry of design notes 1.48), ended SIGNOFF PASS for all three
+configurations and took 35 minutes on 8 cores, over the 30-minute aim: the
+rows of `signoff/lazref.toml` took 18.3 minutes and its three faults 13.7,
+because the divider fault reruns the model bench at every corner. Unless the source says schematic, every figure comes from the whole circuit with the
 core extracted from its layout (capacitance only, parallel fingers merged)
 and the other blocks on their schematics, simulated with junction areas and
 estimated wire loads. The noise figures come from .noise with the poly
