@@ -9,12 +9,19 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all typical layout extract plot plots sweeps test signoff crossings trim startup-mismatch mismatch mismatch-shares bow pending clean
+.PHONY: all models typical layout extract plot plots sweeps test signoff crossings trim startup-mismatch mismatch mismatch-shares bow pending clean
 
 all: test
 
+# the kit's resistor models with the poly body's temperature coefficient put
+# back into its equation (ngspice drops tc1 and tc2 of a resistor whose value
+# depends on its own voltage); every bench loads this copy in place of the
+# kit's file
+models:
+	$(PYTHON) -m lazref.kit_models --out build/models
+
 # whole circuit at the typical corner, printing V_REF and the supply current
-typical:
+typical: models extract
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # drawn core and its divider wiring report
@@ -23,7 +30,7 @@ layout:
 
 # Magic's extraction of the core, then its parallel fingers merged into the
 # netlist that every configuration simulates
-extract: layout
+extract: models layout
 	$(SIGNOFF) extract $(CORE) lazref_core -D extracted=
 	$(PYTHON) layout/merge_fingers.py $(EXTRACTED).spice $(EXTRACTED).merged.spice
 
@@ -44,13 +51,13 @@ sweeps: extract
 	$(PYTHON) -m lazref.model_sweeps --out build/model_sweeps -j 3
 
 # measurement, trim and layout wiring tests, then every configuration whole
-test: extract
+test: models extract
 	$(PYTHON) -m pytest -q tests -p no:cacheprovider
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-signoff: extract
+signoff: models extract
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -109,7 +116,7 @@ mismatch-shares: extract
 # trimmed V_REF over temperature at tt on the schematic core, and the same
 # at mid-code with R3 to R5 taken out; each log gives bow_uv, the peak to
 # peak about the best straight line
-bow:
+bow: models
 	$(SIGNOFF) sim sweeps/bow.toml bow_with_nlc bow_without_nlc --corner tt \
 		--schematic -j 2 --out build/bow
 

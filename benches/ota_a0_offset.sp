@@ -6,7 +6,8 @@ Lazref A0 amplifier offset over mismatch, typical corner
 * gives the whole spread. The draws are this deck's own, not the sign-off
 * sampler's. The offset is v(inp) - v(inn) with the loop settled.
 
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm
+* the kit library with the poly coefficient restored (make models)
+.lib "../build/models/sky130.lib.spice" tt_mm
 .include ../spice/lazref_ota_a0.spice
 .temp 27
 

@@ -3,7 +3,8 @@ Lazref A0 amplifier characterisation, typical corner
 * ota_a0_tt.sp      A0 amplifier characterisation, typical corner
 * =============================================================================
 
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* the kit library with the poly coefficient restored (make models)
+.lib "../build/models/sky130.lib.spice" tt
 .temp 27
 .param vsup = 1.8
 .param vcm  = 0.30

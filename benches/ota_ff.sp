@@ -3,7 +3,8 @@ Lazref amplifier characterisation, fast corner
 * ota_ff.sp      Amplifier characterisation, fast corner
 * =============================================================================
 
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ff
+* the kit library with the poly coefficient restored (make models)
+.lib "../build/models/sky130.lib.spice" ff
 .temp 125
 .param vsup = 1.98
 .param vcm  = 0.17

@@ -6,7 +6,8 @@ Lazref amplifier offset over mismatch, typical corner
 * v(inp) - v(inn) with the loop settled, so a positive value means the input
 * must sit above inn to hold the output.
 
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm
+* the kit library with the poly coefficient restored (make models)
+.lib "../build/models/sky130.lib.spice" tt_mm
 .include ../spice/lazref_ota.spice
 .option seed=1
 .temp 27

@@ -8,7 +8,8 @@ Lazref trim unit error at the major carry, kit mismatch
 * the move from code 16 to 15, in LSB of M8's current (I_M8 / 284), less the
 * one LSB of the law.
 
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm
+* the kit library with the poly coefficient restored (make models)
+.lib "../build/models/sky130.lib.spice" tt_mm
 .temp 27
 
 * -----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lazref import measure, trim
+from lazref import kit_models, measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -84,7 +84,22 @@ def corner_from_environment(environment=None):
         if not path.is_file():
             raise BenchError(f"missing {path}")
     corner.workdir.mkdir(parents=True, exist_ok=True)
-    return dataclasses.replace(corner, netlist=whole_netlist(corner.netlist, corner.workdir))
+    return dataclasses.replace(corner, header=restored_header(corner.header, corner.workdir),
+                               netlist=whole_netlist(corner.netlist, corner.workdir))
+
+
+def restored_header(header, workdir, models_dir=None):
+    """signoff's header with the kit's resistor file replaced by the copy
+    whose poly bodies keep their temperature coefficient, written to
+    workdir/models_header.spice."""
+    try:
+        copy = kit_models.resistor_copy(models_dir or kit_models.MODELS_DIR)
+        text = kit_models.header_text(Path(header).read_text(), copy)
+    except kit_models.KitModelError as error:
+        raise BenchError(f"{header}: {error}") from None
+    path = Path(workdir) / "models_header.spice"
+    path.write_text(text)
+    return path
 
 
 def whole_netlist(netlist, workdir, cells=DESIGN_CELLS, spice_dir=None):
@@ -423,12 +438,15 @@ RESISTOR_CELL = re.compile(r"^sky130_fd_pr__res_xhigh_po_(\d)p(\d+)$", re.IGNORE
 
 BODY_NOISE_CELL = """\
 * The kit's poly body is a voltage-dependent resistor, which is silent in
-* .noise. Each body gets its thermal noise back as a current in parallel,
-* taken from an isolated resistor of the body's nominal value.
+* .noise. Each body gets its thermal noise back as a current in parallel:
+* the short-circuit noise current of a plain resistor of the body's value,
+* with the body card's coefficient, copied across the body.
 .subckt lazref_body_noise a b w=1 l=1
 .param rnoise = {sw_sky130_fd_pr__res_xhigh_po_rs*(l-0.0592)/(w-0.056+2*sw_polycd)}
-rnoise z 0 {rnoise}
-gnoise a b z 0 {1/rnoise}
+rnoise z 0 lazref_body_noise_r r={rnoise}
+vnoise z 0 0
+fnoise a b vnoise 1
+.model lazref_body_noise_r r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25
 .ends lazref_body_noise
 """
 
