@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all models typical layout extract plot plots sweeps test signoff crossings trim startup-mismatch mismatch mismatch-shares bow pending clean
+.PHONY: all models older-card typical layout extract plot plots sweeps test signoff crossings trim startup-mismatch mismatch mismatch-shares bow pending clean
 
 all: test
 
@@ -19,6 +19,13 @@ all: test
 # kit's file
 models:
 	$(PYTHON) -m lazref.kit_models --out build/models
+
+# trimmed V_REF over temperature at tt with the poly coefficient of the kit's
+# older body model (tc1 without its sheet term), for the datasheet
+older-card: models extract
+	$(PYTHON) -m lazref.kit_models --older-card --out build/models_older_card
+	LAZREF_MODELS_DIR=build/models_older_card $(SIGNOFF) sim $(CONFIG) tc --corner tt \
+		--samples 0 --out build/older_card
 
 # whole circuit at the typical corner, printing V_REF and the supply current
 typical: models extract
@@ -51,16 +58,21 @@ sweeps: extract
 	$(PYTHON) -m lazref.model_sweeps --out build/model_sweeps -j 3
 
 # measurement, trim and layout wiring tests, then every configuration whole
+# every configuration whole, with the wall time of each
+define run_configs
+	@status=0; for config in $(CONFIGS); do \
+		started=$$(date +%s); \
+		$(SIGNOFF) run $$config || status=1; \
+		echo "== $$config took $$(( $$(date +%s) - started )) s"; \
+	done; exit $$status
+endef
+
 test: models extract
 	$(PYTHON) -m pytest -q tests -p no:cacheprovider
-	@status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	$(run_configs)
 
 signoff: models extract
-	@status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	$(run_configs)
 
 # short benches at the crossings of process, supply, temperature and
 # passives, outside CI

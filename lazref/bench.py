@@ -92,8 +92,10 @@ def restored_header(header, workdir, models_dir=None):
     """signoff's header with the kit's resistor file replaced by the copy
     whose poly bodies keep their temperature coefficient, written to
     workdir/models_header.spice."""
+    # LAZREF_MODELS_DIR points a run at another copy (make older-card)
+    models_dir = models_dir or os.environ.get("LAZREF_MODELS_DIR") or kit_models.MODELS_DIR
     try:
-        copy = kit_models.resistor_copy(models_dir or kit_models.MODELS_DIR)
+        copy = kit_models.resistor_copy(Path(models_dir).resolve())
         text = kit_models.header_text(Path(header).read_text(), copy)
     except kit_models.KitModelError as error:
         raise BenchError(f"{header}: {error}") from None

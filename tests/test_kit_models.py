@@ -179,3 +179,30 @@ def test_body_noise_follows_the_restored_unit(tmp_path):
         kelvin = float(temp) + 273.15
         expected = math.sqrt(4 * 1.380649e-23 * kelvin * values[f"r{temp}"] * 1e3)
         assert values[f"n{temp}"] == pytest.approx(expected, rel=0.02)
+
+
+# =============================================================================
+# Older card
+# =============================================================================
+
+@needs_kit
+def test_older_card_gives_tc1_without_the_sheet_term():
+    card = kit_models.older_card((Path(os.environ["PDK_ROOT"]) / kit_models.OLDER_CARD).read_text())
+    assert float(card["tc1"]) == pytest.approx(-1.47e-3)
+    assert float(card["tc2"]) == pytest.approx(2.7e-6)
+
+
+def test_older_card_without_body_fails():
+    with pytest.raises(kit_models.KitModelError, match="no voltage-dependent body"):
+        kit_models.older_card((CASES / "no_body_equation.spice").read_text())
+
+
+def test_models_folder_from_the_environment(tmp_path, monkeypatch):
+    models = tmp_path / "other"
+    models.mkdir()
+    (models / "models_resistors.spice").write_text("* other copy\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".include /kit/continuous/models_resistors.spice\n.temp 27\n")
+    monkeypatch.setenv("LAZREF_MODELS_DIR", str(models))
+    text = bench.restored_header(header, tmp_path).read_text()
+    assert f".include {models / 'models_resistors.spice'}" in text
