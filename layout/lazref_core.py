@@ -37,9 +37,10 @@ DIVIDER_SECTIONS = 16          # R1 and R2, each section RU / 2
 DIVIDER_TAP      = 7           # sections below the tap
 SECTION_BARS     = 3           # bars in parallel in each section
 NLC_BARS         = 2           # R3, R4, R5, bars in series
+NLC_LENGTH       = 262.35      # one bar of R3, R4 or R5, 1.65 RU
 LOAD_BARS        = 4           # R_L, full bars
-LOAD_SHORT       = 43.9        # R_L, shortened bar
-R0_LENGTH        = 125.1       # R0, one shortened bar
+LOAD_SHORT       = 30.0        # R_L, shortened bar
+R0_LENGTH        = 126.55      # R0, one shortened bar
 
 # =============================================================================
 # Process numbers (um)
@@ -857,7 +858,7 @@ def resistor_rows():
     for step in range(NLC_BARS):
         for name in (list(ends) if step % 2 == 0 else list(ends)[::-1]):
             index = placed[name]
-            row_b.single(UNIT_LENGTH, nodes[name][index], nodes[name][index + 1])
+            row_b.single(NLC_LENGTH, nodes[name][index], nodes[name][index + 1])
             placed[name] += 1
     if row_a.x != row_b.x:
         sys.exit("rows A and B must start their divider group at one x")

@@ -122,8 +122,10 @@ xqd_52 vss vss vss       sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Resistors
 * -----------------------------------------------------------------------------
 * R0 sets the PTAT current, one shortened segment of the unit's width, tuned
-* for the least box TC at tt.
-xr0    r0_top r0_bottom vss sky130_fd_pr__res_xhigh_po_5p73 l=125.1
+* for the least box TC at tt on the extracted core. That is 0.35 um shorter
+* than on this schematic, because the drawn mirror's dummy fingers, tied to
+* vg, leak into A0's output above about 70 C.
+xr0    r0_top r0_bottom vss sky130_fd_pr__res_xhigh_po_5p73 l=126.55
 
 * R1 = 8 RU from A in 16 sections, tapped 7 sections up for A0. A section is
 * three bars of 1.5 RU in parallel, 2.25 times the area of the old split,
@@ -227,17 +229,19 @@ xr2_16a  r2_1   vss    vss sky130_fd_pr__res_xhigh_po_5p73 l=238.5
 xr2_16b  r2_1   vss    vss sky130_fd_pr__res_xhigh_po_5p73 l=238.5
 xr2_16c  r2_1   vss    vss sky130_fd_pr__res_xhigh_po_5p73 l=238.5
 
-* R3, R4, R5 = 2 RU each, so R1/R3 = 4 against XTI = 5
-xr3_1  c      r3_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
-xr3_2  r3_1   a         vss sky130_fd_pr__res_xhigh_po_5p73 l=159
-xr4_1  d      r4_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
-xr4_2  r4_1   r0_top    vss sky130_fd_pr__res_xhigh_po_5p73 l=159
-xr5_1  e      r5_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
-xr5_2  r5_1   f         vss sky130_fd_pr__res_xhigh_po_5p73 l=159
+* R3, R4, R5 = 3.3 RU each, two bars of 1.65 RU, so R1/R3 = 2.42. The
+* poly's own coefficient puts V_T ln(R(25)/R(T)) into V_EB1, which bends
+* V_REF the same way as the branch, so R1/R3 sits well below XTI - 1 = 4.
+xr3_1  c      r3_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
+xr3_2  r3_1   a         vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
+xr4_1  d      r4_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
+xr4_2  r4_1   r0_top    vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
+xr5_1  e      r5_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
+xr5_2  r5_1   f         vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
 
-* R_L = 4.28 RU, four units and a shortened segment of the same width, so
+* R_L = 4.19 RU, four units and a shortened segment of the same width, so
 * V_REF depends on poly ratios alone
-xrl_0  vl     rl_4      vss sky130_fd_pr__res_xhigh_po_5p73 l=43.9
+xrl_0  vl     rl_4      vss sky130_fd_pr__res_xhigh_po_5p73 l=30
 xrl_1  rl_4   rl_3      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
 xrl_2  rl_3   rl_2      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
 xrl_3  rl_2   rl_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
