@@ -67,7 +67,12 @@ def main():
     else:
         code = trimmed_code(corner)
 
-    temps, vref, _, filter_drops = tempsweep.vref_sweep(corner, code)
+    record = tempsweep.vref_sweep_record(corner, code)
+    temps, vref, filter_drops = record.temps, record.vref, record.filter_drops
+
+    # how the sweep went, printed only
+    emit("fine_sweep", int(record.fine), "{:d}")
+    emit("replaced_points", len(record.replaced), "{:d}")
 
     # measured curve, for the datasheet plots
     np.savetxt(corner.workdir / "curve.txt", np.column_stack((temps, vref)),

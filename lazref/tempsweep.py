@@ -2,6 +2,8 @@
 # tempsweep.py      Trimmed V_REF against temperature, false points
 # =============================================================================
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from lazref import bench, measure
@@ -28,18 +30,37 @@ FILTER_DROP_LINES = "\n".join(["let filter_drop_op = v(xdut.vl) - v(vref)",
 def false_points(temps, values, vdd, spike=SPIKE_V):
     """Temperatures of a sweep, in sweep order, whose value is not a number,
     lies outside the rails, or stands alone off its neighbours by more than
-    spike."""
+    spike. An end point is held to the line through its two inner
+    neighbours."""
     temps = np.asarray(temps, dtype=float)
     values = np.asarray(values, dtype=float)
     if temps.shape != values.shape or temps.ndim != 1 or len(temps) < 2:
         raise ValueError("needs one sweep of 2 or more points, temperatures and values alike")
+    if not np.all(np.isfinite(temps)):
+        raise ValueError("temperatures must be numbers")
     bad = ~(np.isfinite(values) & (values > 0.0) & (values < vdd))
 
     with np.errstate(invalid="ignore"):
         deviation = np.abs(values[1:-1] - 0.5 * (values[:-2] + values[2:]))
         spread = np.abs(values[2:] - values[:-2])
         bad[1:-1] |= (deviation > spike) & (deviation > 2.0 * spread)
+        if len(temps) >= 3:
+            bad[0] |= false_end(temps[:3], values[:3], spike)
+            bad[-1] |= false_end(temps[:-4:-1], values[:-4:-1], spike)
     return [float(temp) for temp in temps[bad]]
+
+
+def false_end(temps, values, spike):
+    """Whether the first of three points stands off the straight line through
+    the other two by more than spike and more than twice their step."""
+    # An end has one neighbour, so the line through the two inner points is
+    # carried out to it. Steps of unequal length are allowed for.
+    if temps[1] == temps[2]:
+        raise ValueError(f"two points at {temps[1]:g} C")
+    step = values[1] - values[2]
+    expected = values[1] + step * (temps[0] - temps[1]) / (temps[1] - temps[2])
+    deviation = abs(values[0] - expected)
+    return bool(deviation > spike and deviation > 2.0 * abs(step))
 
 
 # =============================================================================
@@ -90,9 +111,26 @@ def sweep(corner, code, seeds, step_hot, step_cold, name):
     return temps, vref, drops, filter_drops, sorted(set(false))
 
 
+@dataclass(frozen=True)
+class SweepRecord:
+    temps:        np.ndarray
+    vref:         np.ndarray
+    drops:        np.ndarray
+    filter_drops: np.ndarray
+    fine:         bool
+    replaced:     tuple
+
+
 def vref_sweep(corner, code):
     """V_REF, the R0 drop and the drop across R_F (vl - vref) of the whole
     circuit at one code from -40 to 125 C, with no false point left."""
+    record = vref_sweep_record(corner, code)
+    return record.temps, record.vref, record.drops, record.filter_drops
+
+
+def vref_sweep_record(corner, code):
+    """The same sweep, with whether it needed the finer grid and the
+    temperatures taken from ramp-seeded operating points."""
     # Two sweeps outwards from the settled state at 25 C. Steps of 1 C keep
     # each hot point close to the last, because a wide Newton step can throw
     # the kit's poly model into overflow. Below 25 C every point needs some
@@ -107,6 +145,7 @@ def vref_sweep(corner, code):
     # is a false state of the kit's poly model or of the sweep's path. The
     # sweep is then run again on a finer grid, which takes another path, and
     # only a sweep with no such point is measured.
+    fine = bool(false)
     if false:
         print(f"# false points at {', '.join(f'{temp:g}' for temp in false)} C, "
               "sweeping again on a finer grid")
@@ -138,4 +177,4 @@ def vref_sweep(corner, code):
 
     for temp, drop in zip(temps, drops):
         bench.check_core_running(drop, temp, f"sweep at {temp:g} C")
-    return temps, vref, drops, filter_drops
+    return SweepRecord(temps, vref, drops, filter_drops, fine, tuple(false))
