@@ -20,7 +20,10 @@ MODEL_BENCH  = ROOT / "model" / "lazref_model_tb.sv"
 TEMP_NOMINAL = 27.0
 TEMP_LOW     = -40.0
 TEMP_HIGH    = 125.0
-TEMP_STEP    = 5.0
+# Every quantity taken from a block run is fitted by a law of at most four
+# terms, so 12 temperatures are enough. A trim leaf costs about a second at
+# each one.
+TEMP_STEP    = 15.0
 TEMPS        = np.arange(TEMP_LOW, TEMP_HIGH + TEMP_STEP / 2, TEMP_STEP)
 KELVIN       = 273.15
 
@@ -39,7 +42,6 @@ AMPLIFIER_SERVO = 1e8
 AMPLIFIER_CLAMP = 0.1
 SUPPLY_STEP = 0.05
 FILTER_DROP = 0.01
-LOAD_CODE = 16
 
 CORE_PORTS = ["vdd", "vss", "vg", "vcas", "vn", "vf", "a", "r0_top", "r0_bottom",
               "c", "d", "e", "f", "a_tap", "b_tap", "vl"]
@@ -92,11 +94,14 @@ def polynomial(values, temps=TEMPS, degree=3):
 
 
 def temper_expression(coefficients):
-    """ngspice expression of a polynomial in (temper - 27)."""
-    terms = [f"{coefficients[0]:.12g}"]
-    for power, value in enumerate(coefficients[1:], start=1):
-        terms.append(f"({value:.12g})*pwr(temper-{TEMP_NOMINAL:g},{power})")
-    return "+".join(terms)
+    """ngspice expression of a polynomial in (temper - 27), in Horner form."""
+    # ngspice's pwr(x, y) keeps the sign of x, so an even power written with
+    # it turns negative below 27 C. Plain products avoid it.
+    step = f"(temper-{TEMP_NOMINAL:g})"
+    text = f"{coefficients[-1]:.12g}"
+    for value in coefficients[-2::-1]:
+        text = f"{value:.12g}+{step}*({text})"
+    return text
 
 
 # Newton stops within reltol of each node voltage, which at the default of
@@ -112,15 +117,15 @@ MIRROR_OPTIONS = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15"
 MIRROR_RETRY_OPTIONS = ".options reltol=1e-5 vntol=1e-10 abstol=1e-15"
 
 
-def run_block_retried(corner, name, body, control):
+def run_block_retried(corner, name, body, control, results=()):
     """The mirror run at MIRROR_OPTIONS, and once more at the looser
     MIRROR_RETRY_OPTIONS if ngspice finds no operating point. A second
     failure is raised."""
     try:
-        return run_block(corner, name, body, control, MIRROR_OPTIONS)
+        return run_block(corner, name, body, control, MIRROR_OPTIONS, results)
     except BenchError as error:
         print(f"# {name}: {error}; run again at {MIRROR_RETRY_OPTIONS[len('.options '):]}")
-        return run_block(corner, name, body, control, MIRROR_RETRY_OPTIONS)
+        return run_block(corner, name, body, control, MIRROR_RETRY_OPTIONS, results)
 
 
 def block_deck(corner, name, body, control, options=BLOCK_OPTIONS):
@@ -130,18 +135,33 @@ def block_deck(corner, name, body, control, options=BLOCK_OPTIONS):
                       "set wr_vecnames", control, "quit", ".endc", ".end", ""])
 
 
-def run_block(corner, name, body, control, options=BLOCK_OPTIONS):
-    bench.run_spice(block_deck(corner, name, body, control, options), corner.workdir, name)
+def run_block(corner, name, body, control, options=BLOCK_OPTIONS, results=()):
+    """Vectors of the temperature sweep, with the values of the RESULT lines
+    named in results."""
+    log = bench.run_spice(block_deck(corner, name, body, control, options), corner.workdir,
+                          name)
     data = measure.read_wrdata(corner.workdir / f"{name}.txt")
     sweep = data.get("temp-sweep")
     if sweep is None or len(sweep) != len(TEMPS) or not np.allclose(sweep, TEMPS):
         raise BenchError(f"{name}: temperature sweep incomplete")
+    if results:
+        data.update(bench.results(log, results, name))
     return data
 
 
 def temperature_sweep(name, vectors):
     return "\n".join([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}",
                       f"wrdata {name}.txt {' '.join(vectors)}"])
+
+
+def nominal_point(label, expressions):
+    """Control lines of one operating point at 27 C, echoing each
+    expression as RESULT label_name."""
+    lines = [f"option temp={TEMP_NOMINAL:g}", "op"]
+    for name, expression in expressions.items():
+        lines += [f"let {label}_{name} = {expression}",
+                  f"echo RESULT {label}_{name} $&{label}_{name}"]
+    return lines
 
 
 # =============================================================================
@@ -173,13 +193,35 @@ def fit_grid_law(temps, currents, vbe):
     return dict(zip(names, solution)), float(np.max(np.abs(residual)))
 
 
+def grid_law_value(law, temps, current):
+    """V_EB of the grid law at one current against temperature."""
+    _, vt, basis = law_basis(temps)
+    return (law["VG"] * basis[0] + law["VR"] * basis[1] + law["ETA"] * basis[2]
+            + law["C2"] * basis[3] + law["N"] * vt * np.log(current / CURRENT_REFERENCE))
+
+
 def fit_trajectory_law(temps, vbe):
-    """V_EB along one current trajectory: VG, VR, ETA and C2."""
+    """V_EB at one current against temperature: VG, VR, ETA and C2."""
     _, _, basis = law_basis(temps)
     matrix = np.stack(basis, axis=1)
     solution, *_ = np.linalg.lstsq(matrix, np.asarray(vbe, dtype=float), rcond=None)
     residual = np.asarray(vbe) - matrix @ solution
     return dict(zip(["VG", "VR", "ETA", "C2"], solution)), float(np.max(np.abs(residual)))
+
+
+def fit_device_law(temps, vbe, currents, reference, n):
+    """V_EB law of one device at the fixed current reference, from its V_EB
+    along a current trajectory. The trajectory's departure from the
+    reference, n V_T ln(I / reference), is taken off first."""
+    temps = np.asarray(temps, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    vbe = np.asarray(vbe, dtype=float)
+    if currents.shape != temps.shape or vbe.shape != temps.shape:
+        raise BenchError("device law needs one current and one V_EB per temperature")
+    if not (reference > 0 and np.all(currents > 0) and np.all(np.isfinite(vbe))):
+        raise BenchError("device law needs positive currents and finite voltages")
+    vt = bench.BOLTZMANN_OVER_Q * (temps + KELVIN)
+    return fit_trajectory_law(temps, vbe - n * vt * np.log(currents / reference))
 
 
 def pnp_grid(corner):
@@ -274,11 +316,18 @@ def resistor_run(corner, point):
 
 
 def fit_drift(temps, values):
-    """Value at 27 C and first-order drift per kelvin, with the worst
-    relative residual."""
-    slope, intercept = np.polyfit(np.asarray(temps) - TEMP_NOMINAL, values, 1)
-    fitted = intercept + slope * (np.asarray(temps) - TEMP_NOMINAL)
-    return intercept, slope / intercept, float(np.max(np.abs(values / fitted - 1.0)))
+    """Value at 27 C and its drift R (1 + TC1 dT + TC2 dT^2), dT = T - 27 C,
+    as (R, TC1, TC2, worst relative residual)."""
+    offsets = np.asarray(temps, dtype=float) - TEMP_NOMINAL
+    values = np.asarray(values, dtype=float)
+    if values.shape != offsets.shape or len(offsets) < 4 or not np.all(np.isfinite(values)):
+        raise BenchError("drift fit needs one finite value per temperature")
+    second, first, nominal = np.polyfit(offsets, values, 2)
+    if nominal == 0:
+        raise BenchError("drift fit of a value that is zero at 27 C")
+    fitted = nominal + first * offsets + second * offsets ** 2
+    return (nominal, first / nominal, second / nominal,
+            float(np.max(np.abs(values / fitted - 1.0))))
 
 
 def fit_leakage(temps, values, scales=np.arange(2.0, 60.0, 0.25)):
@@ -300,13 +349,14 @@ def fit_leakage(temps, values, scales=np.arange(2.0, 60.0, 0.25)):
 
 def mirror_run(corner, point, supply):
     """Gate voltages of the core, injection and M7 mirrors at their currents,
-    and the output leg and trim units in units of the M0 current."""
+    the trim leaf's leakage and the output leg against temperature, and at
+    27 C each trim unit and the output leg at the supply and SUPPLY_STEP
+    above it. Leg and units are in units of the M0 current."""
     text = corner.netlist.read_text()
     netlist = corner.workdir / "mirror_cells.spice"
     netlist.write_text(device_copy(text, "lazref_core", "lazref_core_mirrors",
                                    ["pfet", "nfet"]))
     start = supply - 1.0
-    codes = [0, 1, 2, 4, 8, 16]
     body = [f".include {netlist}", f"vsupply vdd 0 dc {supply:.6g}"]
     for node, values in [("a", point.v_a), ("r0_top", point.v_b), ("c", point.v_c),
                          ("d", point.v_d), ("e", point.v_e), ("f", point.v_f),
@@ -329,34 +379,56 @@ def mirror_run(corner, point, supply):
     body.append("xcore vdd 0 vg_core vcas vn_core vf_core a r0_top 0 c d e f 0 0 vl "
                 "lazref_core_mirrors")
     body.append("xdiv vdd 0 vg_div vcas vn_div vf_div dc dd de df dct det dft vbp lazref_divider")
-    # The code 0 copy drives vref on its own, so its two ports give the
-    # leakage of the trim leaf into vl and into vref.
-    for code in codes:
-        bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5))
-        body.append(voltage_source(f"u{code}", f"vl{code}", point.v_ref))
-        output = f"vl{code}" if code else "vref0"
-        gate = "vg_trim" if code == LOAD_CODE else "vg"
-        body.append(f"xtrim{code} vdd 0 {gate} vcas vl{code} 0 0 {bits} {output} vbp lazref_trim")
-    body.append(voltage_source("w0", "vref0", point.v_ref))
+
+    # Two trim leaves. The idle one (code 0) drives vref on its own, so its two
+    # ports give the leakage into vl and into vref, and at 27 C its bits are
+    # turned on one at a time. The loaded one holds code 16 throughout.
+    bits = " ".join(f"bit{bit}" for bit in range(5))
+    body += [f"vbit{bit} bit{bit} 0 dc 0" for bit in range(5)]
+    body.append(voltage_source("idle", "vl_idle", point.v_ref))
+    body.append(voltage_source("idle_out", "vref_idle", point.v_ref))
+    body.append(f"xidle vdd 0 vg vcas vl_idle 0 0 {bits} vref_idle vbp lazref_trim")
+    body.append(voltage_source("load", "vl_load", point.v_ref))
+    body.append("xload vdd 0 vg_trim vcas vl_load 0 0 0 0 0 0 vdd vl_load vbp lazref_trim")
+
     ammeters = ["vmvg_core", "vmvg_div", "vmvg_trim", "vmvn_core", "vmvn_div", "vmvf_core",
                 "vmvf_div"]
-    vectors = (["v(vg)", "v(vn)", "v(vf)", "v(vbp)", "i(vma)", "i(vmr0_top)", "i(vmvl)", "i(vmw0)"]
-               + [f"i(vmu{code})" for code in codes] + [f"i({name})" for name in ammeters])
-    data = run_block_retried(corner, f"mirrors_{supply:.3f}".replace(".", "p"),
-                             "\n".join(body),
-                             temperature_sweep(f"mirrors_{supply:.3f}".replace(".", "p"),
-                                               vectors))
+    name = f"mirrors_{supply:.3f}".replace(".", "p")
+    legs = {"leg": "-i(vma)", "m1": "-i(vmr0_top)", "m8": "-i(vmvl)", "idle": "i(vmidle)",
+            "load": "i(vmload)"}
+    control = [temperature_sweep(name, ["v(vg)", "v(vn)", "v(vf)", "v(vbp)", "i(vma)",
+                                        "i(vmr0_top)", "i(vmvl)", "i(vmidle)",
+                                        "i(vmidle_out)", "i(vmload)"]
+                                 + [f"i({ammeter})" for ammeter in ammeters])]
+    control += nominal_point("nominal", legs)
+    for bit in range(4):
+        control += [f"alter vbit{bit} dc = {supply:.6g}"]
+        control += nominal_point(f"bit{bit}", {"idle": "i(vmidle)"})
+        control += [f"alter vbit{bit} dc = 0"]
+    control += [f"alter vsupply dc = {supply + SUPPLY_STEP:.6g}"]
+    control += nominal_point("high", legs)
+    labels = ["nominal", "high"]
+    expected = ([f"{label}_{leg}" for label in labels for leg in legs]
+                + [f"bit{bit}_idle" for bit in range(4)])
+    data = run_block_retried(corner, name, "\n".join(body), "\n".join(control), expected)
 
     leg = -data["i(vma)"]
     result = {"vg": data["v(vg)"], "vn": data["v(vn)"], "vf": data["v(vf)"],
-              "vbp": data["v(vbp)"],
-              "leg": leg, "m1": -data["i(vmr0_top)"] / leg, "m8": -data["i(vmvl)"] / leg,
-              "leak_vl": -data["i(vmu0)"], "leak_vref": -data["i(vmw0)"]}
+              "vbp": data["v(vbp)"], "leg": leg,
+              "ratio": (-data["i(vmvl)"] + data["i(vmidle)"] - data["i(vmload)"]) / leg,
+              "leak_vl": -data["i(vmidle)"], "leak_vref": -data["i(vmidle_out)"]}
     for gate in ("vg", "vn", "vf"):
-        result[f"load_{gate}"] = sum(data[f"i({name})"] for name in ammeters
-                                     if name.startswith(f"vm{gate}_"))
-    for code in codes[1:]:
-        result[f"unit{code}"] = (data["i(vmu0)"] - data[f"i(vmu{code})"]) / leg
+        result[f"load_{gate}"] = sum(data[f"i({ammeter})"] for ammeter in ammeters
+                                     if ammeter.startswith(f"vm{gate}_"))
+    for label in labels:
+        leg_27 = data[f"{label}_leg"]
+        result[f"{label}_m1"] = data[f"{label}_m1"] / leg_27
+        result[f"{label}_m8"] = data[f"{label}_m8"] / leg_27
+        result[f"{label}_unit16"] = (data[f"{label}_idle"] - data[f"{label}_load"]) / leg_27
+    for bit in range(4):
+        result[f"unit{1 << bit}"] = ((data["nominal_idle"] - data[f"bit{bit}_idle"])
+                                     / data["nominal_leg"])
+    result["unit16"] = result["nominal_unit16"]
     return result
 
 
@@ -370,15 +442,17 @@ def leakage_expression(values):
 AMPLIFIER_RUNS = [("a0", "lazref_ota_a0", ["a0"]), ("a1_a2", "lazref_ota", ["a1", "a2"])]
 
 
-def amplifier_run(corner, point, gates, tap, supply, name):
+def amplifier_run(corner, point, gates, tap, supply):
     """Input error of A0, A1 and A2 (inp - inn) at their tap common modes and
-    output voltages, each supplying the DC load of its gate net."""
+    output voltages against temperature, each supplying the DC load of its
+    gate net, and its change at 27 C when the supply, the bias and the output
+    all rise by SUPPLY_STEP, as (errors, shifts)."""
     cases = {
         "a0": (point.v_a * tap, gates["vg"], gates["load_vg"]),
         "a1": (point.v_c * tap, gates["vn"], gates["load_vn"]),
         "a2": (point.v_a * tap, gates["vf"], gates["load_vf"]),
     }
-    errors = {}
+    errors, shifts = {}, {}
     for run, cell, amplifiers in AMPLIFIER_RUNS:
         body = [f"vsupply vdd 0 dc {supply:.6g}",
                 voltage_source("bias", "bias", gates["vbp"])]
@@ -390,14 +464,26 @@ def amplifier_run(corner, point, gates, tap, supply, name):
                         f"min({AMPLIFIER_CLAMP:g},{AMPLIFIER_SERVO:g}*"
                         f"(i(vmout_{amp})+{leakage_expression(load)})))")
             body.append(f"x{amp} vdd 0 inp_{amp} inn_{amp} out_{amp} bias {cell}")
-        control = "\n".join([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}"]
-                            + [f"let error_{amp} = v(inp_{amp}) - v(inn_{amp})"
-                               for amp in amplifiers]
-                            + [f"wrdata {name}_{run}.txt "
-                               + " ".join(f"error_{amp}" for amp in amplifiers)])
-        data = run_block(corner, f"{name}_{run}", "\n".join(body), control)
-        errors.update({amp: data[f"error_{amp}"] for amp in amplifiers})
-    return errors
+
+        # An ammeter set to -SUPPLY_STEP lifts its node by SUPPLY_STEP, so the
+        # bias and each output move with the supply.
+        inputs = {amp: f"v(inp_{amp}) - v(inn_{amp})" for amp in amplifiers}
+        name = f"amplifiers_{run}"
+        control = ([f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {TEMP_STEP:g}"]
+                   + [f"let error_{amp} = {inputs[amp]}" for amp in amplifiers]
+                   + [f"wrdata {name}.txt " + " ".join(f"error_{amp}" for amp in amplifiers)]
+                   + nominal_point("nominal", inputs)
+                   + [f"alter vsupply dc = {supply + SUPPLY_STEP:.6g}",
+                      f"alter vmbias dc = {-SUPPLY_STEP:g}"]
+                   + [f"alter vmout_{amp} dc = {-SUPPLY_STEP:g}" for amp in amplifiers]
+                   + nominal_point("high", inputs))
+        expected = [f"{label}_{amp}" for label in ("nominal", "high") for amp in amplifiers]
+        data = run_block(corner, name, "\n".join(body), "\n".join(control),
+                         results=expected)
+        for amp in amplifiers:
+            errors[amp] = data[f"error_{amp}"]
+            shifts[amp] = data[f"high_{amp}"] - data[f"nominal_{amp}"]
+    return errors, shifts
 
 
 # =============================================================================

@@ -6,33 +6,26 @@
 
 module lazref_model #(
     // PNP emitter-base voltage laws of one kit cell, one for each bias: Q1
-    // at the PTAT current, Q0, and Q2 (Q3 follows Q2's law). Each holds along
-    // its reference current I_REF (1 + ITC1 dT + ITC2 dT^2), and a current
-    // off that trajectory adds N V_T ln(I / I_REF).
+    // at the PTAT current, Q0, and Q2 (Q3 follows Q2's law). Each gives V_EB
+    // at the fixed current I_REF, and a current I adds N V_T ln(I / I_REF).
     parameter real Q1_VG    = 1.2,
     parameter real Q1_VR    = 0.65,
     parameter real Q1_ETA   = 3.0,
     parameter real Q1_C2    = 0.0,
-    parameter real Q1_IREF  = 1.16e-6,
-    parameter real Q1_ITC1  = 0.0,
-    parameter real Q1_ITC2  = 0.0,
+    parameter real Q1_IREF  = 0.3e-6,
     parameter real Q0_VG    = 1.2,
     parameter real Q0_VR    = 0.59,
     parameter real Q0_ETA   = 3.0,
     parameter real Q0_C2    = 0.0,
-    parameter real Q0_IREF  = 0.145e-6,
-    parameter real Q0_ITC1  = 0.0,
-    parameter real Q0_ITC2  = 0.0,
+    parameter real Q0_IREF  = 0.04e-6,
     parameter real Q2_VG    = 1.2,
     parameter real Q2_VR    = 0.67,
     parameter real Q2_ETA   = 3.0,
     parameter real Q2_C2    = 0.0,
-    parameter real Q2_IREF  = 2.5e-6,
-    parameter real Q2_ITC1  = 0.0,
-    parameter real Q2_ITC2  = 0.0,
+    parameter real Q2_IREF  = 0.6e-6,
     parameter real VBE_N    = 1.0,
 
-    // resistors at 27 C and their first-order drift per kelvin
+    // resistors at 27 C, R (1 + TC1 dT + TC2 dT^2) with dT = T - 27 C
     parameter real R0       = 47.0e3,
     parameter real R1       = 450.0e3,
     parameter real R2       = 450.0e3,
@@ -41,20 +34,29 @@ module lazref_model #(
     parameter real R5       = 112.0e3,
     parameter real RD       = 900.0e3,
     parameter real RL       = 240.0e3,
-    parameter real R0_TC    = 0.0,
-    parameter real R1_TC    = 0.0,
-    parameter real R2_TC    = 0.0,
-    parameter real R3_TC    = 0.0,
-    parameter real R4_TC    = 0.0,
-    parameter real R5_TC    = 0.0,
-    parameter real RD_TC    = 0.0,
-    parameter real RL_TC    = 0.0,
+    parameter real R0_TC1   = 0.0,
+    parameter real R1_TC1   = 0.0,
+    parameter real R2_TC1   = 0.0,
+    parameter real R3_TC1   = 0.0,
+    parameter real R4_TC1   = 0.0,
+    parameter real R5_TC1   = 0.0,
+    parameter real RD_TC1   = 0.0,
+    parameter real RL_TC1   = 0.0,
+    parameter real R0_TC2   = 0.0,
+    parameter real R1_TC2   = 0.0,
+    parameter real R2_TC2   = 0.0,
+    parameter real R3_TC2   = 0.0,
+    parameter real R4_TC2   = 0.0,
+    parameter real R5_TC2   = 0.0,
+    parameter real RD_TC2   = 0.0,
+    parameter real RL_TC2   = 0.0,
     parameter real TAP      = 0.375,
 
     // output filter and the trim leaf's leakage into vl and vref,
     // FLAT + HOT exp((T - 125 C) / SCALE)
     parameter real RF             = 32.0e6,
-    parameter real RF_TC          = 0.0,
+    parameter real RF_TC1         = 0.0,
+    parameter real RF_TC2         = 0.0,
     parameter real VL_LEAK_FLAT   = 0.0,
     parameter real VL_LEAK_HOT    = 0.0,
     parameter real VL_LEAK_SCALE  = 10.0,
@@ -83,7 +85,8 @@ module lazref_model #(
     parameter real UNIT2    = 4.0 / 300.0,
     parameter real UNIT3    = 8.0 / 300.0,
     parameter real UNIT4    = 16.0 / 300.0,
-    parameter real MIRROR_TC  = 0.0,
+    parameter real MIRROR_TC1 = 0.0,
+    parameter real MIRROR_TC2 = 0.0,
     parameter real MIRROR_PSR = 0.0,
 
     // start-up
@@ -117,29 +120,27 @@ module lazref_model #(
     // -------------------------------------------------------------------------
 
     function automatic real law(input real vg, input real vr, input real eta, input real c2,
-                                input real iref, input real itc1, input real itc2,
-                                input real temp, input real current);
-        real x, vt, dt;
+                                input real iref, input real temp, input real current);
+        real x, vt;
         x  = (temp + KELVIN) / (TEMP_NOMINAL + KELVIN);
         vt = BOLTZMANN_Q * (temp + KELVIN);
-        dt = temp - TEMP_NOMINAL;
         return vg - (vg - vr) * x - eta * vt * $ln(x) + c2 * (x - 1.0) * (x - 1.0)
-             + VBE_N * vt * $ln(current / (iref * (1.0 + itc1 * dt + itc2 * dt * dt)));
+             + VBE_N * vt * $ln(current / iref);
     endfunction
 
     function automatic real v_eb(input int device, input real temp, input real current);
         case (device)
-            Q1:      return law(Q1_VG, Q1_VR, Q1_ETA, Q1_C2, Q1_IREF, Q1_ITC1, Q1_ITC2,
-                                temp, current);
-            Q0:      return law(Q0_VG, Q0_VR, Q0_ETA, Q0_C2, Q0_IREF, Q0_ITC1, Q0_ITC2,
-                                temp, current);
-            default: return law(Q2_VG, Q2_VR, Q2_ETA, Q2_C2, Q2_IREF, Q2_ITC1, Q2_ITC2,
-                                temp, current);
+            Q1:      return law(Q1_VG, Q1_VR, Q1_ETA, Q1_C2, Q1_IREF, temp, current);
+            Q0:      return law(Q0_VG, Q0_VR, Q0_ETA, Q0_C2, Q0_IREF, temp, current);
+            default: return law(Q2_VG, Q2_VR, Q2_ETA, Q2_C2, Q2_IREF, temp, current);
         endcase
     endfunction
 
-    function automatic real drift(input real nominal, input real coefficient, input real temp);
-        return nominal * (1.0 + coefficient * (temp - TEMP_NOMINAL));
+    function automatic real drift(input real nominal, input real tc1, input real tc2,
+                                  input real temp);
+        real dt;
+        dt = temp - TEMP_NOMINAL;
+        return nominal * (1.0 + tc1 * dt + tc2 * dt * dt);
     endfunction
 
     function automatic real leakage(input real flat, input real hot, input real scale,
@@ -162,8 +163,8 @@ module lazref_model #(
         real ratio;
         ratio = M8 + (code[0] ? UNIT0 : 0.0) + (code[1] ? UNIT1 : 0.0) + (code[2] ? UNIT2 : 0.0)
                    + (code[3] ? UNIT3 : 0.0) + (code[4] ? UNIT4 : 0.0);
-        return ratio * (1.0 + MIRROR_TC * (temp - TEMP_NOMINAL)
-                            + MIRROR_PSR * (supply - VDD_NOMINAL));
+        return drift(ratio, MIRROR_TC1, MIRROR_TC2, temp)
+             * (1.0 + MIRROR_PSR * (supply - VDD_NOMINAL));
     endfunction
 
     // -------------------------------------------------------------------------
@@ -187,7 +188,7 @@ module lazref_model #(
     endfunction
 
     // Output current in units of the M0 current I, from the core equations:
-    //   V_B = V_A + V_A0 / k,  I_Q0 R0 + V_EB0(I_Q0 / 8) = V_B
+    //   V_B = V_A + V_A0 / k,  I_Q0 R0 + V_EB0(I_Q0 / 32) = V_B
     //   I   = I_Q0 + V_B / R2 - (V_D - V_B) / R4
     //   I_Q1 = I + (V_C - V_A) / R3 - V_A / R1
     //   I_Q2 = I + I_M4 - (V_C - V_A) / R3 - V_C / R_D,  I_M4 = (V_E - V_F) / R5 + V_E / R_D
@@ -200,13 +201,13 @@ module lazref_model #(
         real r0, r1, r2, r3, r4, r5, rd;
         real error_a0, error_a1, error_a2;
 
-        r0 = drift(R0, R0_TC, temp);
-        r1 = drift(R1, R1_TC, temp);
-        r2 = drift(R2, R2_TC, temp);
-        r3 = drift(R3, R3_TC, temp);
-        r4 = drift(R4, R4_TC, temp);
-        r5 = drift(R5, R5_TC, temp);
-        rd = drift(RD, RD_TC, temp);
+        r0 = drift(R0, R0_TC1, R0_TC2, temp);
+        r1 = drift(R1, R1_TC1, R1_TC2, temp);
+        r2 = drift(R2, R2_TC1, R2_TC2, temp);
+        r3 = drift(R3, R3_TC1, R3_TC2, temp);
+        r4 = drift(R4, R4_TC1, R4_TC2, temp);
+        r5 = drift(R5, R5_TC1, R5_TC2, temp);
+        rd = drift(RD, RD_TC1, RD_TC2, temp);
 
         error_a0 = amplifier_error(0, temp, supply);
         error_a1 = amplifier_error(1, temp, supply);
@@ -243,9 +244,9 @@ module lazref_model #(
         // current leaked into vref returns to vl through R_F
         leak_vl   = leakage(VL_LEAK_FLAT, VL_LEAK_HOT, VL_LEAK_SCALE, temp);
         leak_vref = leakage(VREF_LEAK_FLAT, VREF_LEAK_HOT, VREF_LEAK_SCALE, temp);
-        value = drift(RL, RL_TC, temp) * (i_ref * mirror_ratio(code, temp, supply)
+        value = drift(RL, RL_TC1, RL_TC2, temp) * (i_ref * mirror_ratio(code, temp, supply)
                                           + leak_vl + leak_vref)
-              + drift(RF, RF_TC, temp) * leak_vref;
+              + drift(RF, RF_TC1, RF_TC2, temp) * leak_vref;
     endtask
 
     // -------------------------------------------------------------------------

@@ -57,6 +57,47 @@ def test_trajectory_law_known_answer_and_sign():
     assert vbe[0] > vbe[-1]
 
 
+def trajectory(reference):
+    offsets = model.TEMPS - 27
+    return reference * (1 + 6e-3 * offsets + 1.5e-5 * offsets ** 2)
+
+
+def test_grid_law_value_matches_the_grid():
+    law = {"VG": 1.11, "VR": 0.65, "ETA": 5.6, "C2": -0.001, "N": 1.013}
+    expected = law_values(model.TEMPS, [0.3e-6], 1.11, 0.65, 5.6, -0.001, 1.013)[:, 0]
+    assert model.grid_law_value(law, model.TEMPS, 0.3e-6) == pytest.approx(expected, abs=1e-12)
+
+
+def test_device_law_takes_the_trajectory_off():
+    # V_EB along a current that rises 2.5 times over temperature
+    reference = 0.31e-6
+    currents = trajectory(reference)
+    _, vt, basis = model.law_basis(model.TEMPS)
+    vbe = (1.11 * basis[0] + 0.65 * basis[1] + 5.6 * basis[2] - 0.001 * basis[3]
+           + 1.013 * vt * np.log(currents / reference))
+    law, residual = model.fit_device_law(model.TEMPS, vbe, currents, reference, 1.013)
+    assert law["VG"] == pytest.approx(1.11, abs=1e-9)
+    assert law["VR"] == pytest.approx(0.65, abs=1e-9)
+    assert law["ETA"] == pytest.approx(5.6, abs=1e-6)
+    assert residual < 1e-9
+    # the trajectory left in, or taken off twice, moves ETA by more than 1
+    assert abs(model.fit_trajectory_law(model.TEMPS, vbe)[0]["ETA"] - 5.6) > 1.0
+    doubled, _ = model.fit_device_law(model.TEMPS, vbe, currents, reference, 2.026)
+    assert abs(doubled["ETA"] - 5.6) > 1.0
+
+
+def test_device_law_missing_or_negative_input_fails():
+    currents = trajectory(0.31e-6)
+    vbe = np.full(len(model.TEMPS), 0.6)
+    with pytest.raises(BenchError):
+        model.fit_device_law(model.TEMPS, vbe[:-1], currents, 0.31e-6, 1.0)
+    with pytest.raises(BenchError):
+        model.fit_device_law(model.TEMPS, vbe, -currents, 0.31e-6, 1.0)
+    vbe[3] = np.nan
+    with pytest.raises(BenchError):
+        model.fit_device_law(model.TEMPS, vbe, currents, 0.31e-6, 1.0)
+
+
 # -----------------------------------------------------------------------------
 # Polynomials and drift
 # -----------------------------------------------------------------------------
@@ -67,10 +108,12 @@ def test_polynomial_and_expression_round_trip():
     assert coefficients[0] == pytest.approx(2.5e-6)
     assert coefficients[1] == pytest.approx(2.5e-9)
     text = model.temper_expression(coefficients)
-    temper = 125.0
-    value = eval(text.replace("pwr(", "pow(").replace("temper", str(temper)),
-                 {"pow": pow})
-    assert value == pytest.approx(values[-1], rel=1e-9)
+    assert "pwr" not in text
+    # both ends, because a signed power turns an even term over below 27 C
+    for index in (0, -1):
+        temper = model.TEMPS[index]
+        value = eval(text.replace("temper", f"({temper:g})"))
+        assert value == pytest.approx(values[index], rel=1e-9)
 
 
 def test_polynomial_rejects_missing_or_nan():
@@ -83,11 +126,25 @@ def test_polynomial_rejects_missing_or_nan():
 
 
 def test_drift_known_answer():
-    values = 47e3 * (1 - 5e-5 * (model.TEMPS - 27))
-    nominal, drift, residual = model.fit_drift(model.TEMPS, values)
+    offsets = model.TEMPS - 27
+    values = 47e3 * (1 - 2.47e-3 * offsets + 2.7e-6 * offsets ** 2)
+    nominal, first, second, residual = model.fit_drift(model.TEMPS, values)
     assert nominal == pytest.approx(47e3)
-    assert drift == pytest.approx(-5e-5)
+    assert first == pytest.approx(-2.47e-3)
+    assert second == pytest.approx(2.7e-6)
     assert residual < 1e-12
+    # about +17% at -40 C and -22% at 125 C
+    assert values[0] / nominal == pytest.approx(1.17, abs=0.01)
+    assert values[-1] / nominal == pytest.approx(0.78, abs=0.01)
+
+
+def test_drift_missing_or_garbled_fails():
+    values = 47e3 * np.ones(len(model.TEMPS))
+    with pytest.raises(BenchError):
+        model.fit_drift(model.TEMPS, values[:-1])
+    values[2] = np.nan
+    with pytest.raises(BenchError):
+        model.fit_drift(model.TEMPS, values)
 
 
 # -----------------------------------------------------------------------------
@@ -130,18 +187,22 @@ def amplifier_point():
 
 
 def test_a0_runs_alone_on_its_own_cell(monkeypatch):
-    decks = {}
+    decks, controls = {}, {}
 
-    def fake_run(corner, name, body, control):
+    def fake_run(corner, name, body, control, results=()):
         decks[name] = body
+        controls[name] = control
         amplifiers = [word[len("error_"):] for word in control.split() if word.startswith("error_")]
-        return {f"error_{amp}": np.full(len(model.TEMPS), 1e-6) for amp in amplifiers}
+        data = {f"error_{amp}": np.full(len(model.TEMPS), 1e-6) for amp in amplifiers}
+        data.update({key: (3e-6 if key.startswith("high") else 1e-6) for key in results})
+        return data
 
     monkeypatch.setattr(model, "run_block", fake_run)
     point, gates = amplifier_point()
-    errors = model.amplifier_run(None, point, gates, 0.375, 1.8, "amplifiers")
+    errors, shifts = model.amplifier_run(None, point, gates, 0.375, 1.8)
 
     assert sorted(errors) == ["a0", "a1", "a2"]
+    assert shifts == {amp: pytest.approx(2e-6) for amp in ("a0", "a1", "a2")}
     assert sorted(decks) == ["amplifiers_a0", "amplifiers_a1_a2"]
     lone = decks["amplifiers_a0"].splitlines()
     assert [line.split()[-1] for line in lone if line.startswith("x")] == ["lazref_ota_a0"]
@@ -151,12 +212,78 @@ def test_a0_runs_alone_on_its_own_cell(monkeypatch):
               if line.startswith("x")]
     assert shared == ["lazref_ota", "lazref_ota"]
 
+    # the higher supply lifts the bias and the outputs with it, at 27 C
+    steps = controls["amplifiers_a1_a2"].splitlines()
+    high = steps.index("alter vsupply dc = 1.85")
+    assert steps[high + 1:high + 4] == ["alter vmbias dc = -0.05", "alter vmout_a1 dc = -0.05",
+                                        "alter vmout_a2 dc = -0.05"]
+    assert steps[high + 4:high + 6] == ["option temp=27", "op"]
+
 
 def test_amplifier_run_missing_error_fails(monkeypatch):
-    monkeypatch.setattr(model, "run_block", lambda *args: {})
+    monkeypatch.setattr(model, "run_block", lambda *args, **options: {})
     point, gates = amplifier_point()
     with pytest.raises(KeyError):
-        model.amplifier_run(None, point, gates, 0.375, 1.8, "amplifiers")
+        model.amplifier_run(None, point, gates, 0.375, 1.8)
+
+
+class MirrorCorner:
+    def __init__(self, folder):
+        self.workdir = folder
+        self.netlist = CASES / "model_cells.spice"
+
+
+def mirror_data(leg):
+    flat = np.ones(len(model.TEMPS))
+    data = {"v(vg)": 0.9 * flat, "v(vn)": 0.8 * flat, "v(vf)": 0.7 * flat, "v(vbp)": 1.0 * flat,
+            "i(vma)": -leg * flat, "i(vmr0_top)": -leg * flat,
+            "i(vmvl)": -284 / 300 * leg * flat, "i(vmidle)": -2e-12 * flat,
+            "i(vmidle_out)": -1e-13 * flat, "i(vmload)": (-2e-12 - 16 / 300 * leg) * flat}
+    data.update({f"i({name})": 1e-12 * flat for name in
+                 ("vmvg_core", "vmvg_div", "vmvg_trim", "vmvn_core", "vmvn_div", "vmvf_core",
+                  "vmvf_div")})
+    for label, scale in (("nominal", 1.0), ("high", 1.001)):
+        data.update({f"{label}_leg": leg, f"{label}_m1": leg, f"{label}_m8": 284 / 300 * leg * scale,
+                     f"{label}_idle": -2e-12, f"{label}_load": -2e-12 - 16 / 300 * leg})
+    for bit in range(4):
+        data[f"bit{bit}_idle"] = -2e-12 - (1 << bit) / 300 * leg
+    return data
+
+
+def test_mirror_run_units_known_answer(monkeypatch, tmp_path):
+    leg = 2.5e-6
+    seen = {}
+
+    def fake_run(corner, name, body, control, results=()):
+        seen.update(name=name, body=body, control=control, results=results)
+        return mirror_data(leg)
+
+    monkeypatch.setattr(model, "run_block_retried", fake_run)
+    point, _ = amplifier_point()
+    result = model.mirror_run(MirrorCorner(tmp_path), point, 1.8)
+
+    assert seen["name"] == "mirrors_1p800"
+    for code in (1, 2, 4, 8, 16):
+        assert result[f"unit{code}"] == pytest.approx(code / 300)
+    assert result["nominal_m8"] == pytest.approx(284 / 300)
+    assert result["high_m8"] == pytest.approx(284.284 / 300)
+    assert result["ratio"] == pytest.approx(np.full(len(model.TEMPS), 300 / 300))
+    assert result["leak_vl"] == pytest.approx(np.full(len(model.TEMPS), 2e-12))
+    assert result["load_vg"] == pytest.approx(np.full(len(model.TEMPS), 3e-12))
+    # two trim leaves, whatever the number of bits
+    leaves = [line for line in seen["body"].splitlines() if line.endswith("lazref_trim")]
+    assert [line.split()[0] for line in leaves] == ["xidle", "xload"]
+    assert "alter vbit3 dc = 1.8" in seen["control"].splitlines()
+    assert "bit3_idle" in seen["results"] and "high_leg" in seen["results"]
+
+
+def test_mirror_run_missing_point_fails(monkeypatch, tmp_path):
+    data = mirror_data(2.5e-6)
+    del data["bit2_idle"]
+    monkeypatch.setattr(model, "run_block_retried", lambda *args, **options: data)
+    point, _ = amplifier_point()
+    with pytest.raises(KeyError):
+        model.mirror_run(MirrorCorner(tmp_path), point, 1.8)
 
 
 def test_parameter_text_is_one_define():
@@ -193,7 +320,7 @@ def test_model_output_garbled_fails(tmp_path, monkeypatch):
 def test_mirror_run_retried_once_at_the_looser_tolerance(monkeypatch):
     seen = []
 
-    def fake_run(corner, name, body, control, options):
+    def fake_run(corner, name, body, control, options, results):
         seen.append(options)
         if len(seen) == 1:
             raise model.BenchError("mirrors: Warning: source stepping failed")
@@ -206,7 +333,7 @@ def test_mirror_run_retried_once_at_the_looser_tolerance(monkeypatch):
 
 
 def test_mirror_run_failing_twice_fails(monkeypatch):
-    def fake_run(corner, name, body, control, options):
+    def fake_run(corner, name, body, control, options, results):
         raise model.BenchError("mirrors: Warning: source stepping failed")
 
     monkeypatch.setattr(model, "run_block", fake_run)
