@@ -17,8 +17,12 @@ from lazref.bench import BenchError, emit
 CODE_FROM = bench.CODE_MID
 CODE_TO   = 15
 CHANGE_US = 500.0
-STOP_US   = 20500.0
 TOLERANCE = 0.001
+
+# The window reaches 0.5 ms past the 10 ms limit, so any settling time up to
+# the limit is found and a move still outside the band at the end fails
+LIMIT_US  = 10000.0
+STOP_US   = CHANGE_US + LIMIT_US + 500.0
 
 # A long step across the bypass opening moves V_REF by up to 1 mV (trapezoidal
 # error at the switch edge, 20 us steps), which is more than the band. 1 us

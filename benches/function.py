@@ -91,8 +91,8 @@ def output_range_margins(corner, point):
 def main():
     corner = bench.corner_from_environment()
 
-    # operating points at codes 0, 16 and 31, each seeded from the end of its
-    # own supply ramp
+    # operating points at codes 0, 16 and 31, all seeded from the end of the
+    # mid-code supply ramp
     probes = "\n".join([
         "let v_b_a = v(xdut.r0_top) - v(xdut.a)",
         "echo RESULT v_b_a $&v_b_a",
@@ -112,9 +112,12 @@ def main():
         f"let {amplifier}_cm = (v(xdut.{positive}) + v(xdut.{negative})) / 2",
         f"echo RESULT {amplifier}_cm $&{amplifier}_cm",
     )])
-    mid, _ = bench.operating_point(corner, bench.CODE_MID, corner.temp, "op_mid", probes)
-    low, _ = bench.operating_point(corner, 0, corner.temp, "op_low")
-    high, _ = bench.operating_point(corner, bench.CODE_MAX, corner.temp, "op_high")
+    state = bench.settled_state(corner, bench.CODE_MID, corner.temp, "op_mid")
+    mid, _ = bench.operating_point(corner, bench.CODE_MID, corner.temp, "op_mid", probes,
+                                   state=state)
+    low, _ = bench.operating_point(corner, 0, corner.temp, "op_low", state=state)
+    high, _ = bench.operating_point(corner, bench.CODE_MAX, corner.temp, "op_high",
+                                    state=state)
 
     vref_ramp = mid["vref_ramp"]
     if abs(vref_ramp - mid["vref"]) > 0.001 * mid["vref"]:

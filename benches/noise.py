@@ -20,7 +20,7 @@ LOAD_LEAST_OHM = 150e3
 
 def main():
     corner = bench.corner_from_environment()
-    code = bench.trimmed_code(corner)
+    code, state = bench.trimmed_state(corner)
 
     # netlist with the poly bodies' thermal noise restored
     original = bench.netlist_text(corner)
@@ -41,7 +41,7 @@ def main():
         "set wr_vecnames",
         f"wrdata density.txt onoise_spectrum {' '.join(load_bodies)}",
     ])
-    seeds, _ = bench.settled_state(corner, code, corner.temp, "noise")
+    seeds, _ = state or bench.settled_state(corner, code, corner.temp, "noise")
     body = "\n".join([bench.supply_source(ac=1), bench.dut(code), seeds])
     log = bench.run_spice(bench.deck("output noise", corner, body, control, netlist),
                           corner.workdir, "noise")

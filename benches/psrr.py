@@ -14,7 +14,7 @@ from lazref.bench import emit
 
 def main():
     corner = bench.corner_from_environment()
-    code = bench.trimmed_code(corner)
+    code, state = bench.trimmed_state(corner)
 
     control = "\n".join([
         f"option temp={corner.temp:g}",
@@ -25,7 +25,7 @@ def main():
         "set wr_vecnames",
         "wrdata rejection.txt v(vref) v(vdd)",
     ])
-    seeds, _ = bench.settled_state(corner, code, corner.temp, "rejection")
+    seeds, _ = state or bench.settled_state(corner, code, corner.temp, "rejection")
     body = "\n".join([bench.supply_source(ac=1), bench.dut(code), seeds])
     log = bench.run_spice(bench.deck("supply rejection", corner, body, control),
                           corner.workdir, "rejection")

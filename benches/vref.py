@@ -14,8 +14,8 @@ from lazref.bench import emit
 
 def main():
     corner = bench.corner_from_environment()
-    code = bench.trimmed_code(corner)
-    values, _ = bench.operating_point(corner, code, corner.temp, "trimmed")
+    code, state = bench.trimmed_state(corner)
+    values, _ = bench.operating_point(corner, code, corner.temp, "trimmed", state=state)
     emit("code", code, "{:d}")
     emit("vref_mv", values["vref"] * 1e3)
     return 0

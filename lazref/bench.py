@@ -277,6 +277,7 @@ def check_core_running(drop, temp_c, where):
 # =============================================================================
 
 SETTLE_US = 300.0
+TRIM_TEMP = 27.0
 
 
 def settled_state(corner, code, temp_c, name, top="lazref", extra_ports=(),
@@ -311,9 +312,12 @@ def settled_state(corner, code, temp_c, name, top="lazref", extra_ports=(),
 
 
 def operating_point(corner, code, temp_c, name, extra="", top="lazref",
-                    extra_ports=(), netlist=None, extra_body=""):
-    seeds, settled = settled_state(corner, code, temp_c, name, top, extra_ports, netlist,
-                                   extra_body)
+                    extra_ports=(), netlist=None, extra_body="", state=None):
+    """The operating point at one code and temperature, seeded from a
+    settled state. state, from settled_state at the same temperature, may
+    seed a nearby code and saves a ramp; vref_ramp is then that state's."""
+    seeds, settled = state or settled_state(corner, code, temp_c, name, top, extra_ports,
+                                            netlist, extra_body)
     control = "\n".join([
         f"option temp={temp_c:g}",
         "op",
@@ -333,8 +337,8 @@ def operating_point(corner, code, temp_c, name, extra="", top="lazref",
     return values, log
 
 
-def trimmed_code(corner):
-    values, _ = operating_point(corner, CODE_MID, 27.0, "trim_reading")
+def trimmed_code(corner, state=None):
+    values, _ = operating_point(corner, CODE_MID, TRIM_TEMP, "trim_reading", state=state)
     reading_mv = values["vref"] * 1e3
     result = trim.trim_code(reading_mv, corner.workdir / "trim")
     print(f"# mid-code reading {reading_mv:.3f} mV at 27 C gives code "
@@ -342,6 +346,15 @@ def trimmed_code(corner):
     if result.fail or not result.valid:
         raise BenchError(f"trim logic failed the reading {reading_mv:.3f} mV")
     return result.code
+
+
+def trimmed_state(corner):
+    """The trimmed code and, where the corner is at 27 C, the mid-code state
+    that seeded the reading, so the bench's own operating point need not
+    ramp again."""
+    state = settled_state(corner, CODE_MID, TRIM_TEMP, "trim_reading")
+    code = trimmed_code(corner, state)
+    return code, (state if corner.temp == TRIM_TEMP else None)
 
 
 # =============================================================================

@@ -22,7 +22,7 @@ TEMP_STEP_HOT  = 1.0
 TEMP_STEP_COLD = 5.0
 TEMP_START     = 25.0
 MOST_REPLACED  = 3
-SWEEP_OPTIONS  = ".options reltol=1e-6"
+SWEEP_OPTIONS  = ".options reltol=1e-6 rshunt=1e15"
 FILTER_DROP_LINES = "\n".join(["let filter_drop_op = v(xdut.vl) - v(vref)",
                                "echo RESULT filter_drop $&filter_drop_op"])
 
@@ -83,7 +83,9 @@ def sweep(corner, code, seeds, step_hot, step_cold, name):
     # At the default reltol of 1e-3 each point may stop as soon as Newton's
     # step is under 0.6 mV, and a sweep of small steps then drifts along a
     # false path and jumps back (0.5 mV near 116 C at slow). 1e-6 holds
-    # every point to its own solution.
+    # every point to its own solution. The cold points converge slowly on
+    # nodes held only by reverse-biased junctions, and a shunt of 1e15 Ohm on
+    # every node halves their Newton iterations; it passes at most 2 fA.
     body = "\n".join([bench.supply_source(), bench.dut(code), seeds, SWEEP_OPTIONS])
     bench.run_spice(bench.deck("temperature sweep", corner, body, control),
                     corner.workdir, name)
