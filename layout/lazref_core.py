@@ -38,8 +38,8 @@ DIVIDER_TAP      = 7           # sections below the tap
 SECTION_BARS     = 3           # bars in parallel in each section
 NLC_BARS         = 2           # R3, R4, R5, bars in series
 NLC_LENGTH       = 262.35      # one bar of R3, R4 or R5, 1.65 RU
-LOAD_BARS        = 4           # R_L, full bars
-LOAD_SHORT       = 30.0        # R_L, shortened bar
+LOAD_BARS        = 5           # R_L, equal bars in series
+LOAD_LENGTH      = 133.2       # one bar of R_L, 4.19 RU / 5
 R0_LENGTH        = 126.55      # R0, one shortened bar
 
 # =============================================================================
@@ -845,9 +845,9 @@ def resistor_rows():
 
     # R_L and R0 in row A, R3 to R5 bar by bar in row B, each after a dummy
     row_a.single(SECTION_LENGTH, "vss", "vss")
-    row_a.single(LOAD_SHORT, "vl", "rl_n1")
     for index in range(LOAD_BARS):
-        row_a.single(UNIT_LENGTH, f"rl_n{index + 1}", "vss" if index == LOAD_BARS - 1 else f"rl_n{index + 2}")
+        row_a.single(LOAD_LENGTH, "vl" if index == 0 else f"rl_n{index}",
+                     "vss" if index == LOAD_BARS - 1 else f"rl_n{index + 1}")
     r0 = row_a.single(R0_LENGTH, "r0_top", "r0_bottom")
 
     row_b.single(SECTION_LENGTH, "vss", "vss")

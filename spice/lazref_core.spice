@@ -239,13 +239,15 @@ xr4_2  r4_1   r0_top    vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
 xr5_1  e      r5_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
 xr5_2  r5_1   f         vss sky130_fd_pr__res_xhigh_po_5p73 l=262.35
 
-* R_L = 4.19 RU, four units and a shortened segment of the same width, so
-* V_REF depends on poly ratios alone
-xrl_0  vl     rl_4      vss sky130_fd_pr__res_xhigh_po_5p73 l=30
-xrl_1  rl_4   rl_3      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
-xrl_2  rl_3   rl_2      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
-xrl_3  rl_2   rl_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=159
-xrl_4  rl_1   vss       vss sky130_fd_pr__res_xhigh_po_5p73 l=159
+* R_L = 4.19 RU of the same width, so V_REF depends on poly ratios alone.
+* Five equal bars rather than four units and a 30 um piece: the kit's body
+* equation turns negative near 9.1 / (bq2 Efac), about 190 V for a 30 um bar,
+* and transients fell into that false state; 133.2 um bars put it near 725 V.
+xrl_0  vl     rl_4      vss sky130_fd_pr__res_xhigh_po_5p73 l=133.2
+xrl_1  rl_4   rl_3      vss sky130_fd_pr__res_xhigh_po_5p73 l=133.2
+xrl_2  rl_3   rl_2      vss sky130_fd_pr__res_xhigh_po_5p73 l=133.2
+xrl_3  rl_2   rl_1      vss sky130_fd_pr__res_xhigh_po_5p73 l=133.2
+xrl_4  rl_1   vss       vss sky130_fd_pr__res_xhigh_po_5p73 l=133.2
 
 * -----------------------------------------------------------------------------
 * Core mirror, gate vg
