@@ -39,7 +39,7 @@ def test_split_body_gets_its_card_factor():
     text, restored = kit_models.restore_coefficients((CASES / "split_body.spice").read_text())
     assert restored == ["rbody"]
     body = next(line for line in text.splitlines() if line.startswith("rbody"))
-    assert "abs(v(r0,r1))" in body
+    assert "min(bq2*abs(v(r0,r1))*Efac,2)" in body
     assert "(1+(-1.47e-3-5e-7*2000)*(temper-(25))+(2.7e-6)*(temper-(25))*(temper-(25)))" in body
     # the comment inside the continued line is kept and joins nothing
     assert "* a comment inside the continued line" in text.splitlines()
@@ -48,6 +48,11 @@ def test_split_body_gets_its_card_factor():
 def test_no_body_equation_fails():
     with pytest.raises(kit_models.KitModelError, match="no voltage-dependent body"):
         kit_models.restore_coefficients((CASES / "no_body_equation.spice").read_text())
+
+
+def test_body_without_voltage_term_fails():
+    with pytest.raises(kit_models.KitModelError, match="no voltage term"):
+        kit_models.restore_coefficients((CASES / "no_voltage_term.spice").read_text())
 
 
 def test_card_without_tc1_fails():
@@ -206,3 +211,33 @@ def test_models_folder_from_the_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("LAZREF_MODELS_DIR", str(models))
     text = bench.restored_header(header, tmp_path).read_text()
     assert f".include {models / 'models_resistors.spice'}" in text
+
+
+# =============================================================================
+# Bounded voltage term
+# =============================================================================
+
+@needs_kit
+@needs_ngspice
+def test_short_bar_keeps_a_positive_resistance_at_a_kilovolt(tmp_path):
+    # The kit's own equation goes negative across a 30 um bar well below a
+    # kilovolt, the false state that transients fell into; the copy does not
+    models = tmp_path / "models"
+    kit_models.write(KIT, models)
+    header = signoff_header("tt", tmp_path / "header.spice")
+    restored = bench.restored_header(header, tmp_path, models)
+
+    def ohms(path, name):
+        deck = "\n".join([f"bar {name}", f".include {path}", "vbar top 0 dc 0",
+                          "xbar top 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=30",
+                          ".control", "set num_threads=1",
+                          *[f"alter vbar dc = {volts}\nop\nlet ohms = -v(top) / i(vbar)\n"
+                            f"echo RESULT v{volts} $&ohms" for volts in (1, 1000)],
+                          "quit", ".endc", ".end", ""])
+        return bench.results(bench.run_spice(deck, tmp_path, name), ["v1", "v1000"], name)
+
+    kit = ohms(header, "kit")
+    copy = ohms(restored, "copy")
+    assert kit["v1000"] < 0.0
+    assert copy["v1000"] > 0.5 * copy["v1"]
+    assert copy["v1"] == pytest.approx(kit["v1"] * card_factor(2000.0, 27.0), rel=1e-3)
