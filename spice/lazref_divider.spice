@@ -94,8 +94,10 @@ xbp_d  vbp    vbp  vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8  m=12 mult=12
 * -----------------------------------------------------------------------------
 * Loop capacitors and wire loads
 * -----------------------------------------------------------------------------
-* Core loop dominant pole at vg, referred to vdd to keep supply ripple off V_SG
-xcc0 vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Core loop dominant pole at vg, referred to vdd to keep supply ripple off V_SG.
+* 26.5 pF beside the mirror gates moves A0's crossover from 25 to 21 kHz at
+* slow, where the taps' poles fell with the resistors' rise at -40 C.
+xcc0 vg vdd sky130_fd_pr__cap_mim_m3_1 w=115 l=115
 * Injection loops, referred to vdd for the same reason. E and F are joined
 * by R5, so A1 and A2 both move their common mode. 58 pF each keeps both
 * loops well below the amplifier's second pole near 400 kHz at -40 C and
