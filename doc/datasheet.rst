@@ -343,7 +343,7 @@ DC part solves the core's equations by fixed-point iteration:
 .. code-block:: text
 
    V_B  = V_A + V_A0(T, VDD) / k
-   I_Q0 R0 + V_EB0(T, I_Q0 / 8) = V_B
+   I_Q0 R0 + V_EB0(T, I_Q0 / 32) = V_B
    I    = I_Q0 + V_B / R2 - (V_D - V_B) / R4
    I_Q1 = I + (V_C - V_A) / R3 - V_A / R1,         V_A = V_EB1(T, I_Q1)
    I_M4 = (V_E - V_F) / R5 + V_E / R_D
@@ -353,10 +353,11 @@ DC part solves the core's equations by fixed-point iteration:
    V_REF = V_L + R_F I_leak,vref
 
 Each V_EB law is V_G - (V_G - V_R) T/Tr - eta V_T ln(T/Tr) + c (T/Tr - 1)^2
-along the device's own current against temperature, plus n V_T ln(I / I_ref)
-off that current. Each amplifier's input error is a quadratic in temperature
-plus a supply term, resistors drift linearly, and leakage grows
-exponentially towards 125 C. After a supply ramp, V_REF stays at vss for the
+at the device's 27 C current, plus n V_T ln(I / I_ref) off that current.
+Each amplifier's input error is a quadratic in temperature plus a supply
+term. Every resistor, and the mirror ratio, drifts as
+R (1 + TC1 dT + TC2 dT^2) about 27 C, and leakage grows exponentially
+towards 125 C. After a supply ramp, V_REF stays at vss for the
 hold delay and then rises with the time constant R_L (C_F + load).
 
 8.2 Parameters
@@ -373,19 +374,21 @@ Block run                 Parameters
 PNP grid and trajectories V_EB laws of Q1, one Q0 unit and Q2 along their
                           currents, n
 lazref_core resistors     R0 to R5, R_L and the tap ratio at the core's node
-                          voltages; R_D of lazref_divider, R_F of lazref_trim
+                          voltages, each with its TC1 and TC2; R_D of
+                          lazref_divider, R_F of lazref_trim
 lazref_core mirrors and   gate voltages, M8 and unit ratios, their drift and
 lazref_trim               supply term, leakage into vl and vref, DC load of
                           the gate nets
 lazref_ota_a0 and         input error of A0 (its own cell), A1 and A2 at
-lazref_ota, twice         their tap common mode, output voltage and
-                          gate-net load, and at a supply 50 mV higher
+lazref_ota                their tap common mode, output voltage and
+                          gate-net load, with a 27 C point 50 mV higher
 lazref_startup alone      hold delay after release
 lazref_trim, AC           C_F
 ========================= =================================================
 
-The block runs are made twice, the second time at the operating point that
-the first model gives. The bench then trims the whole circuit, sweeps it
+Each block runs once on a 15 C grid, the resistors at node voltages from
+the PNP laws and the others at the operating point of a first model. The
+bench then trims the whole circuit, sweeps it
 from -40 to 125 C on transistors, evaluates the model at the same code and
 temperatures, and prints max_error_mv, with the error at codes 0 and 31 at
 27 C and the model's start-up time. The residual of each corner is printed

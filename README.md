@@ -15,6 +15,16 @@ SystemVerilog block, and a real-number SystemVerilog model, fitted at each
 corner from runs of the blocks, gives V_REF against temperature, supply,
 code and start-up. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
+Every simulation loads the kit's poly resistor with its temperature
+coefficient restored. The kit's res_xhigh_po body is a resistor whose value
+is an equation of its own voltage, and ngspice drops the tc1 and tc2 of its
+model card for such a resistor, so the kit's file as it stands simulates a
+resistor that is flat over temperature (the kit tracker's issue "ngspice
+does not apply tc1, tc2 to resistors with equation for r"). `make models`
+writes a copy of the kit's resistor file into `build/models` with the card's
+own (1 + tc1 dT + tc2 dT^2) folded into the body equation, and every bench
+and deck loads that copy in place of the kit's file (section 3).
+
 ## 1. Block diagram
 
 The signal flow is shown below.
@@ -122,6 +132,17 @@ Only a run whose last line is SIGNOFF PASS is signed off. Open items, each
 with its figure and reason, are listed in `signoff/pending`, which CI prints.
 The layout script imports the `klayout` package and the plot scripts
 `matplotlib`, both from PyPI (`requirements.txt`).
+
+`make models` (a step of every target that simulates) writes
+`build/models/models_resistors.spice`, the kit's resistor file with the
+poly body's coefficient restored, and `build/models/sky130.lib.spice`, the
+kit's library that includes it. ngspice keeps the first definition of a
+subcircuit, so the copy must stand in place of the kit's file, not after
+it. The command benches rewrite the sign-off command's header with the copy
+in place of the kit's include (`models_header.spice` in each run folder,
+`lazref/bench.py`), and the decks under `benches/` load the library copy.
+A header without the kit's resistor include, or a kit file whose body
+equation is not found, stops the bench with an error.
 
 Two commands do the set-up on a fresh machine. The first runs the whole
 circuit at the typical corner and prints V_REF and the supply current. The
@@ -239,8 +260,9 @@ on the divider axis and return to the PNP collectors on a track of their
 own. M0 to M3 and M8 (W 1, two L 20 in series per finger) are interleaved
 in two common-centroid rows with dummy fingers at both ends, and M4 to M7
 follow in rows of their own. Every count and size is in one table at the
-top of the script. The core's bounding box is 348.1 x 728.5 um, 253,568
-um2 (an aspect ratio of 2.09).
+top of the script. The core's bounding box is 348.1 x 752.3 um, 261,869
+um2 (an aspect ratio of 2.16), 23.85 um taller than before the re-centring
+on the restored resistor because R3 to R5 grew to 3.3 units.
 
 ![drawn core](doc/lazref_core_layout.png)
 
@@ -281,6 +303,8 @@ results are recorded in the design notes with the run that made them.
 | `make trim CORNER=c SAMPLE=k` | production trim of one simulated die, extracted core | datasheet section 5 |
 | `make sweeps` | model V_REF of every code every 5 C at each corner, `doc/model_sweeps.csv` and its picture | datasheet section 8 |
 | `make plots` | the datasheet's curves from the whole circuit, extracted core | datasheet section 4 |
+| `make startup-grid` | start-up at every crossing of tt, ss, ff, sf and fs, 1.62 and 1.98 V, -40, 27 and 125 C, low and high passives, extracted core | design notes, section 4 |
+| `make older-card` | tc at tt with the coefficient of the kit's older body model (tc1 without its sheet term) | datasheet section 3 |
 
 ## 9. Contents
 
@@ -293,7 +317,7 @@ results are recorded in the design notes with the run that made them.
 | model/                 | real-number model and its point and ramp driver  |
 | flow/                  | OpenROAD flow settings and timing script for the trim logic |
 | benches/               | command benches run by `signoff`, amplifier decks |
-| lazref/                | bench helpers, measurements, trim driver         |
+| lazref/                | bench helpers, measurements, trim driver, resistor model copy |
 | tests/                 | tests of the measurements, trim driver, layout wiring and netlist tools; planted faults |
 | signoff/               | configuration, locked limits copy, pending list  |
 | doc/                   | datasheet, its plots, design review findings and design notes |
