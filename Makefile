@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all models older-card typical layout extract plot plots sweeps test signoff crossings trim startup-mismatch mismatch mismatch-shares bow pending clean
+.PHONY: all models older-card typical layout extract plot plots sweeps test signoff crossings startup-grid trim startup-mismatch mismatch mismatch-shares bow pending clean
 
 all: test
 
@@ -80,6 +80,14 @@ crossings: extract
 	$(SIGNOFF) sim sweeps/crossings.toml function stability startup \
 		--out build/signoff/crossings
 
+# start-up at every crossing of process, supply and passives, each at -40,
+# 27 and 125 C, outside CI; the sim may fail, and the summary still lists
+# every point with the worst overshoot and settling time
+startup-grid: extract
+	-$(SIGNOFF) sim sweeps/startup_grid.toml startup -j 2 --out build/startup_grid
+	$(PYTHON) -m lazref.sweep --grid build/startup_grid/spec/values.csv \
+		sweeps/startup_grid.toml build/startup_grid
+
 # production trim of one die at 27 C: V_REF read at code 16, the code from
 # the trim RTL in Icarus, the code moved onto the running die's pins, and
 # V_REF read again after the 10 ms wait. CORNER is tt, slow or fast.
@@ -116,9 +124,11 @@ startup-mismatch: extract
 # its exit status is ignored and the summary counts every failed sample
 MISMATCH_JOBS ?= 3
 mismatch: extract
+	git describe --always --dirty > build/mismatch.commit
 	-$(SIGNOFF) sim $(CONFIG) tc --corner tt --samples 200 -j $(MISMATCH_JOBS) --out build/signoff/mismatch
 	$(PYTHON) -m lazref.spread build/signoff/mismatch --samples 200 \
 		--write build/signoff/mismatch/summary.txt
+	echo "run on commit $$(cat build/mismatch.commit)" >> build/signoff/mismatch/summary.txt
 
 # the same over 20 samples on the schematic core, with the kit mismatch on
 # for one device group at a time

@@ -15,7 +15,7 @@ import numpy as np
 ROW        = "tc_mismatch"
 BENCH      = "tc"
 REFUSED    = "trim logic failed the reading"
-FIGURES    = ("reading_mv", "tc_ppm", "slope_ppm")
+FIGURES    = ("reading_mv", "tc_ppm", "slope_ppm", "fine_sweep", "replaced_points")
 CURVE      = "curve.txt"
 TRIM_TEMP  = 27.0
 # trimmed V_REF at 27 C must lie within 600 mV +-0.3%, and the box TC of a
@@ -40,6 +40,8 @@ class Sample:
     slope_ppm:  float = None
     refused:    bool = False
     vref27_mv:  float = None
+    fine_sweep: bool = None
+    replaced_points: int = None
 
     @property
     def failed(self):
@@ -98,6 +100,19 @@ def read_log(path, names=FIGURES):
             figures[match.group(1)] = finite(match.group(2), f"{path}:{number}")
     stopped = any(line.startswith("error:") for line in text.splitlines())
     return figures, stopped, REFUSED in text
+
+
+def sweep_figures(figures, where):
+    """Whether the sweep needed the finer grid, and how many points came from
+    ramp-seeded operating points; None for a log that does not say."""
+    fine = figures.get("fine_sweep")
+    replaced = figures.get("replaced_points")
+    if fine is not None and fine not in (0.0, 1.0):
+        raise SpreadError(f"{where}: fine_sweep {fine:g} is neither 0 nor 1")
+    if replaced is not None and (replaced < 0 or replaced != int(replaced)):
+        raise SpreadError(f"{where}: replaced_points {replaced:g} is not a count")
+    return (None if fine is None else fine == 1.0,
+            None if replaced is None else int(replaced))
 
 
 def read_curve(path):
@@ -164,9 +179,10 @@ def collect(run_dir, samples, bench=BENCH, row=ROW):
                 vref27 = read_curve(folders[index] / CURVE)
             except SpreadError as error:
                 raise SpreadError(f"sample {index}: {error}") from None
+        fine, replaced = sweep_figures(figures, f"sample {index}")
         found.append(Sample(index, figures.get("reading_mv"), tc_ppm,
                             None if tc_ppm is None else figures.get("slope_ppm"), refused,
-                            vref27))
+                            vref27, fine, replaced))
     return found
 
 
@@ -190,6 +206,10 @@ class Spread:
     vref27_mean:   float = math.nan
     vref27_sigma:  float = math.nan
     vref27_outside: int = 0
+    fine_sweeps:      int = 0
+    replaced_samples: int = 0
+    replaced_points:  int = 0
+    sweep_unreported: int = 0
 
     @property
     def refused_share(self):
@@ -225,6 +245,11 @@ def summarise(samples):
         vref27_sigma=sigma(trimmed),
         vref27_outside=sum(1 for value in trimmed
                            if not VREF_LOW_MV <= value <= VREF_HIGH_MV),
+        fine_sweeps=sum(1 for sample in samples if sample.fine_sweep),
+        replaced_samples=sum(1 for sample in samples if sample.replaced_points),
+        replaced_points=sum(sample.replaced_points or 0 for sample in samples),
+        sweep_unreported=sum(1 for sample in with_tc
+                             if sample.fine_sweep is None or sample.replaced_points is None),
     )
 
 
@@ -244,6 +269,9 @@ def report(spread, title):
         ("trimmed V_REF at 27 C, sigma", f"{spread.vref27_sigma:.3f} mV"),
         (f"trimmed V_REF outside {VREF_LOW_MV:g} to {VREF_HIGH_MV:g} mV",
          f"{spread.vref27_outside}"),
+        ("sweeps on the finer grid", f"{spread.fine_sweeps}"),
+        ("ramp-seeded points", f"{spread.replaced_points} in {spread.replaced_samples} samples"),
+        ("box TC without the sweep's record", f"{spread.sweep_unreported}"),
     ]
     width = max(len(name) for name, _ in rows)
     return "\n".join([title, *(f"{name:<{width}}  {value}" for name, value in rows)]) + "\n"

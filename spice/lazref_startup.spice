@@ -34,11 +34,13 @@ xct  tail cbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 xctb tail en  vss vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Input pair 1:2 gives an offset of about n V_T ln 2 in weak inversion
-xpb  ld   r0_top    tail vss sky130_fd_pr__nfet_01v8 w=2 l=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpe  det  r0_bottom tail vss sky130_fd_pr__nfet_01v8 w=4 l=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Input pair 1:2 gives an offset of about n V_T ln 2 in weak inversion.
+* At 125 C the inputs sit near 0.4 V, about one threshold, so the pair is
+* wide to slew det fast. At W 2 and 4 the kick ran 4 us past the trip.
+xpb  ld   r0_top    tail vss sky130_fd_pr__nfet_01v8 w=8 l=4
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpe  det  r0_bottom tail vss sky130_fd_pr__nfet_01v8 w=16 l=4
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 xld  ld   ld  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlo  det  ld  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4

@@ -203,3 +203,53 @@ def test_curve_without_its_header_fails(tmp_path):
     curve.write_text("-40 0.597\n27 0.598\n")
     with pytest.raises(SpreadError, match="header"):
         spread.collect(tmp_path / "run", 2)
+
+
+# =============================================================================
+# Samples whose sweep needed the finer grid or ramp-seeded points
+# =============================================================================
+
+def test_known_counts_of_finer_sweeps_and_ramp_seeded_points():
+    figures = spread.summarise(spread.collect(CASES / "spread_sweeps", 4))
+    assert figures.with_tc == 3
+    assert figures.failed_other == 1
+    assert figures.fine_sweeps == 2
+    assert figures.replaced_samples == 1
+    assert figures.replaced_points == 2
+    assert figures.sweep_unreported == 0
+
+
+def test_sweep_counts_in_either_order():
+    clean = spread.Sample(1, 600.0, 5.0, 5.0, False, 600.0, False, 0)
+    seeded = spread.Sample(2, 600.0, 5.0, 5.0, False, 600.0, True, 3)
+    for samples in ([clean, seeded], [seeded, clean]):
+        figures = spread.summarise(samples)
+        assert (figures.fine_sweeps, figures.replaced_samples, figures.replaced_points) == (1, 1, 3)
+
+
+def test_logs_without_the_sweep_record_are_counted_apart():
+    figures = spread.summarise(spread.collect(CASES / "spread_good", 5))
+    assert figures.fine_sweeps == 0
+    assert figures.replaced_points == 0
+    assert figures.sweep_unreported == 2
+
+
+def test_report_gives_the_sweep_counts():
+    text = spread.report(spread.summarise(spread.collect(CASES / "spread_sweeps", 4)), "run")
+    assert re.search(r"sweeps on the finer grid +2\n", text)
+    assert re.search(r"ramp-seeded points +2 in 1 samples\n", text)
+    assert re.search(r"box TC without the sweep's record +0\n", text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("fine_sweep = 1", "fine_sweep = 2", "neither 0 nor 1"),
+    ("replaced_points = 2", "replaced_points = 1.5", "not a count"),
+    ("replaced_points = 2", "replaced_points = -2", "not a count"),
+    ("replaced_points = 2", "replaced_points = two", "not a number"),
+])
+def test_garbled_sweep_record_fails(tmp_path, old, new, message):
+    shutil.copytree(CASES / "spread_sweeps", tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "tc" / "tt_sample_3" / "command.log"
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(SpreadError, match=message):
+        spread.collect(tmp_path / "run", 4)
