@@ -96,93 +96,104 @@ are given in the next table.
      - Source
    * - Untrimmed V_REF at code 16 (function)
      - 570 to 630 mV
-     - 603.38 mV
-     - 603.78 mV
-     - 602.76 mV
+     - 601.90 mV
+     - 602.34 mV
+     - 601.06 mV
      - extracted
    * - Trimmed V_REF at 27 C (vref)
      - 598.2 to 601.8 mV
-     - 599.23 mV
-     - 599.74 mV
-     - 600.78 mV
+     - 599.85 mV
+     - 600.39 mV
+     - 599.40 mV
      - extracted
    * - Trimmed V_REF over 20 mismatch samples (vref_mismatch)
      - 598.2 to 601.8 mV
-     - 598.87 to 600.76 mV
+     - 598.84 to 600.89 mV
      -
      -
      - extracted
    * - Box temperature coefficient, -40 to 125 C (tc)
      - at most 25 ppm/C
-     - 5.55 ppm/C
-     - 5.36 ppm/C
-     - 6.83 ppm/C
+     - 2.71 ppm/C
+     - 2.16 ppm/C
+     - 3.68 ppm/C
      - extracted
    * - Worst box TC of 20 mismatch samples (tc_mismatch)
      - at most 60 ppm/C
-     - 30.46 ppm/C
+     - 29.20 ppm/C
      -
      -
      - extracted
    * - Noise at 1 kHz into 10 pF (noise_1k)
      - at most 500 nV/rtHz
-     - 165.0 nV/rtHz
-     - 129.4 nV/rtHz
+     - 144.2 nV/rtHz
+     - 102.5 nV/rtHz
      -
      - extracted, .noise
    * - Integrated noise, 10 Hz to 100 kHz (stretch)
      - at most 150 uVrms
-     - 50.3 uVrms
-     - 50.4 uVrms
+     - 44.1 uVrms
+     - 44.5 uVrms
      -
      - extracted, .noise
    * - PSRR at 1 kHz (psrr_1k)
      - at least 45 dB
-     - 86.9 dB
-     - 67.8 dB
-     - 86.2 dB
+     - 83.9 dB
+     - 69.6 dB
+     - 84.3 dB
      - extracted
    * - Supply current at 27 C (supply_current)
      - at most 50 uA
-     - 29.6 uA
+     - 30.2 uA
      -
      -
      - extracted
    * - Start-up to 1% after a 10 us ramp, -40, 27 and 125 C (startup)
      - at most 200 us
-     - 113.2 to 125.0 us
-     - up to 161.9 us
-     - up to 96.6 us
+     - 103.0 to 142.5 us
+     - up to 177.9 us
+     - up to 114.8 us
      - extracted
    * - Start-up circuit current once the core runs (startup_idle)
      - at most 50 nA
-     - 35.4 nA
-     - 34.7 nA
-     - 40.9 nA
+     - 35.0 nA
+     - 37.7 nA
+     - 40.5 nA
      - extracted
    * - Phase margin of the A0, A1 and A2 loops (stability)
      - at least 45 deg
-     - 66.8, 128.4, 128.8 deg
-     - 57.9, 128.2, 127.7 deg
-     - 76.5, 128.6, 130.8 deg
+     - 65.4, 116.6, 112.8 deg
+     - 54.8, 115.2, 110.8 deg
+     - 75.9, 118.2, 117.0 deg
      - extracted
    * - Settling within 0.1% after a code change at 27 C, 16 to 15, 0, 31 and 17 (code_step rows)
      - at most 10 ms
-     - 0.034, 0.070, 0.068, 0.047 ms
-     - 0.090, 0.089, 0.057 ms (to 0, 31, 17)
-     - 0.055, 0.053, 0.038 ms (to 0, 31, 17)
+     - 0.031, 0.067, 0.065, 0.044 ms
+     - 0.087, 0.086, 0.055 ms (to 0, 31, 17)
+     - 0.053, 0.051, 0.036 ms (to 0, 31, 17)
      - extracted
    * - Model against transistors, -40 to 125 C (model)
      - at most 1 mV
-     - 0.288 mV
-     - 0.286 mV
-     - 0.265 mV
+     - 0.175 mV
+     - 0.209 mV
+     - 0.142 mV
      - model against extracted
 
-Every row is met. Over 200 mismatch samples at tt on the extracted core the
-slope sigma is 20.16 ppm/C and 1 of 200 samples exceeds 60 ppm/C (design
-notes, section 3.1); both come from sample 179, whose -40 C point is a
-false point of the sweep, and without it the slope sigma is 15.55 ppm/C. The stretch TC of 10 ppm/C is met at tt.
+Every row is met. The figures above come from the whole sign-off run of
+commit ce33275. The poly resistor keeps its temperature coefficient in every
+simulation: the kit's res_xhigh_po body is a resistor whose value is an
+equation of its own voltage, ngspice drops the tc1 and tc2 of its card for
+such a resistor, and the project's copy of the kit's resistor file puts the
+card's (1 + tc1 dT + tc2 dT^2) back into the equation (README, section 3).
+The kit's two model sets differ in that coefficient: the older body model
+gives tc1 = -1.47e-3 without the sheet term, and with it the trimmed V_REF
+of this design has a box TC of 25.91 ppm/C at tt (slope -25.9 ppm/C,
+`make older-card`, commit e18f285). The design is centred on the card that
+the sign-off loads. The stretch TC of 10 ppm/C is met at every corner.
+Over 200 mismatch samples at tt (`make mismatch`, design notes 4.4) the
+trimmed V_REF at 27 C has a mean of 599.866 mV and a sigma of 0.618 mV with
+no sample outside 600 mV +-0.3%, and the end-to-end slope has a sigma of
+12.28 ppm/C; 8 samples stopped in the bench before giving a figure.
 
 The trim logic and its flow are judged by the rows in the next table
 (`signoff sim signoff/lazref.toml trim_logic flow`, no process corner).
@@ -221,9 +232,10 @@ The trim logic and its flow are judged by the rows in the next table
 
 Each curve comes from `signoff sim` on the whole circuit with the extracted
 core (`make plots`), except the sweep of every code, which comes from the
-model (`make sweeps`). The pictures were made on the revision before the
-matching revision and were not remade on this one; the figures of section 3
-are this revision's.
+model (`make sweeps`). The pictures of V_REF against temperature, noise,
+PSRR and start-up were made by `make plots` on commit 290978c; the sweep of
+every code was not remade on this revision and comes from the model of the
+revision before the restored resistor.
 
 .. figure:: lazref_vref_temperature.png
 
@@ -282,13 +294,14 @@ verifies. SAMPLE=0 is the die without mismatch, and SAMPLE=k is mismatch
 sample k of the sign-off draw. It exits non-zero when the logic raises fail
 or the verify reading lies outside 600 mV +-0.3%. The runs in the next
 table were recorded on the revision before the matching revision (design
-notes 1.42) and were not repeated on this one; the 200-sample run of
-design notes section 3.1 gives this revision's trimmed V_REF at 27 C.
+notes 1.42), except the first row, which is this revision's (commit
+00b140f); the 200-sample run of design notes section 4.4 gives this
+revision's trimmed V_REF at 27 C over mismatch.
 
 =========================== ========== ==== =========== =========
 Command                     Reading    Code Verify      Settling
 =========================== ========== ==== =========== =========
-make trim CORNER=tt         599.318 mV 16   599.318 mV  no step
+make trim CORNER=tt         601.932 mV 15   599.846 mV  0.031 ms
 make trim SAMPLE=1          608.193 mV 12   600.110 mV  5.17 ms
 make trim SAMPLE=2          597.477 mV 17   599.519 mV  2.44 ms
 make trim CORNER=slow       599.579 mV 16   599.579 mV  no step
@@ -393,27 +406,27 @@ from -40 to 125 C on transistors, evaluates the model at the same code and
 temperatures, and prints max_error_mv, with the error at codes 0 and 31 at
 27 C and the model's start-up time. The residual of each corner is printed
 in the run's log every 5 C. The figures of `signoff sim signoff/lazref.toml
-model` at each corner are given in the next table.
+model` at each corner, in the whole sign-off run of commit ce33275, are
+given in the next table.
 
 ============================= ========= ========= =========
 Figure                        tt        slow      fast
 ============================= ========= ========= =========
-max error, -40 to 125 C       0.288 mV  0.286 mV  0.265 mV
-mean error                    -0.016 mV -0.042 mV -0.018 mV
-error at code 0, 27 C         0.036 mV  0.041 mV  0.009 mV
-error at code 31, 27 C        0.056 mV  0.063 mV  0.026 mV
-start-up to 1% (model)        112.8 us  139.4 us  88.7 us
+max error, -40 to 125 C       0.175 mV  0.209 mV  0.142 mV
+mean error                    -0.012 mV -0.017 mV -0.012 mV
+error at code 0, 27 C         0.035 mV  0.036 mV  0.026 mV
+error at code 31, 27 C        0.053 mV  0.057 mV  0.044 mV
+start-up to 1% (model)        110.9 us  160.8 us  71.6 us
 ============================= ========= ========= =========
 
 The supply term is not compared by a row. At tt the model, with the
-parameters of the `make sweeps` run, moves by 0.125 mV
-from 1.62 to 1.8 V and by 0.125 mV from 1.8 to 1.98 V (0.69 mV/V, a
-rejection of 63 dB at DC), against 63.2 dB at 10 Hz in the psrr bench's
-sweep on the extracted core (`make plots`).
+parameters of the last `make sweeps` run (the revision before the restored
+resistor, not rerun on this one), moved by 0.125 mV from 1.62 to 1.8 V and
+by 0.125 mV from 1.8 to 1.98 V (0.69 mV/V, a rejection of 63 dB at DC).
 
 The model takes the core's release to be the moment the supply reaches 99%
 of its value, so its start-up time leaves out the core's own start (the
-model gives 112.8 us at tt, the transistors 113 to 125 us).
+model gives 110.9 us at tt, the transistors 103 to 143 us).
 
 8.3 Use
 -------

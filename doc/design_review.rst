@@ -387,3 +387,115 @@ listed in the next table. Results name the run that made them.
        PMOS across R_F returns the switch's junction current.
      - leakage_bend row (tc bench) at every corner, limit +-50 uV. Met:
        -8.3 uV at tt, -9.6 uV at slow, -7.1 uV at fast (224 uV before the cancel).
+
+6. Review of the restored resistor model and the two modes
+==========================================================
+
+The plan gained the restored resistor model, the re-centring, the two modes
+of the buffered output and the bias currents, and a CPU budget in
+core-minutes. The cases are listed in the next table. Findings 35 to 41 on
+the two modes are covered when the modes are built; until then they stand
+in `signoff/pending` with the cells. Results name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with result
+   * - 33
+     - ngspice drops tc1 and tc2 of the poly body, so every resistor is flat
+       over temperature, and the landed design's trimmed box TC on the
+       restored model is 57.96 ppm/C at tt, 57.69 at slow and 56.07 at fast.
+     - serious
+     - `make models` writes a copy of the kit's resistor file with the
+       card's coefficient folded into the body equation, every bench and
+       deck loads it in place of the kit's file, and the core is re-centred
+       (R3 to R5 of 3.3 RU, R0 of 126.55 um, R_L of five 133.2 um bars).
+     - tests/test_kit_models.py (one unit through a bench's header at -40,
+       27 and 125 C at tt, res high and res low, within 0.5% of the card;
+       a header without the resistor include and a kit file without the
+       body equation fail), tc rows at every corner, `make bow`, `make
+       mismatch`. Met in the whole run of commit ce33275: box TC 2.71,
+       2.16 and 3.68 ppm/C at tt, slow and fast; bow 109.9 uV with R3 to
+       R5 and 1631.5 uV without (93% removed); design notes 1.50, 1.51 and
+       section 4.
+   * - 34
+     - The 200-sample figures recorded for the matching revision do not
+       reproduce on the landed design.
+     - serious
+     - Every recorded long run names its commit; the tc bench's sweep
+       holds its end points to the line through their inner neighbours,
+       and prints whether it swept again or replaced points.
+     - `make mismatch` on the re-centred design with its commit (design
+       notes 4.4); tests/test_tempsweep.py for the end-point check.
+   * - 35
+     - Turning the buffer on moves V_REF through its input device's gate
+       charge.
+     - serious
+     - An edge of buf_en closes the filter bypass.
+     - not built: lazref_buffer in `signoff/pending`.
+   * - 36
+     - Miller compensation onto the buffer's output gate limits its PSRR at
+       1 kHz to about 41 dB.
+     - serious
+     - Cascode compensation into the NMOS cascode's source.
+     - not built: lazref_buffer in `signoff/pending`.
+   * - 37
+     - The CPU budget in wall minutes on 8 cores allowed 240 core-minutes;
+       the landed CI took 193.
+     - serious
+     - Budget in core-minutes per part; the model bench runs each block
+       once, one settled state seeds a bench's operating points at one
+       temperature, the code-step window ends 0.5 ms after the 10 ms limit,
+       and the cold sweep points have a 1e15 Ohm shunt.
+     - `/usr/bin/time -v` of `.ci/run`, recorded in the README with each
+       part's time. Not shown: 211.5 core-minutes and 55 min for commit
+       ce33275 with a 5-job mismatch run sharing the machine; open in
+       `signoff/pending` (ci_budget).
+   * - 38
+     - The V_BUF error budget added to 0.35%.
+     - minor
+     - The buffer's offset takes the 0.05% margin.
+     - not built: lazref_buffer in `signoff/pending`.
+   * - 39
+     - Body effect takes most of the buffer tail's headroom.
+     - minor
+     - The pair in its own p-well tied to the common source.
+     - not built: lazref_buffer in `signoff/pending`.
+   * - 40
+     - The supply budget counted the bias outputs' delivered current but
+       not the buffer's.
+     - minor
+     - The supply row's conditions are stated.
+     - not built: lazref_buffer and lazref_bias in `signoff/pending`.
+   * - 41
+     - The card's tc1 follows the sheet resistance, so a copy with tc1 at
+       rs = 2000 would be 1% off at -40 C at the res corners.
+     - minor
+     - The copy keeps the card's expression.
+     - tests/test_kit_models.py at res high and res low: within 0.5% of
+       the card at -40, 27 and 125 C.
+   * - 42
+     - `make typical` fails on a fresh clone, because it does not build the
+       extraction.
+     - serious
+     - `make typical` depends on `models` and `extract`, and `.ci/run`
+       runs it before `make test`.
+     - `.ci/run` on a clean clone of commit ce33275: make typical in 76 s,
+       then make test, exit 0.
+   * - 43
+     - V_REF overshoots by more than 5% at start-up at a crossing outside
+       the project's own set.
+     - serious
+     - `make startup-grid` runs the start-up bench over the whole grid;
+       the release comparator's pair is wider, so the kick ends at the trip
+       at 125 C.
+     - `make startup-grid` (design notes 4.2): worst overshoot 2.79% and
+       worst settling 186.26 us over 60 points (8.78% before the mend);
+       project rows startup_overshoot at every corner and
+       startup_cold_high (179.0 us). The 160 us margin is open in
+       `signoff/pending` (startup_margin).

@@ -53,40 +53,39 @@ opens at least 160 us later, once V_REF has settled.
 ## 2. Results
 
 The table below gives each row with its figure from the whole sign-off run
-of this revision (`make test`, which runs every configuration in `signoff/`).
-That run, `.ci/run` on a clean clone with an empty HOME (commit after the
-model's retry of design notes 1.48), ended SIGNOFF PASS for all three
-configurations and took 35 minutes on 8 cores, over the 30-minute aim: the
-rows of `signoff/lazref.toml` took 18.3 minutes and its three faults 13.7,
-because the divider fault reruns the model bench at every corner. Unless the source says schematic, every figure comes from the whole circuit with the
-core extracted from its layout (capacitance only, parallel fingers merged)
-and the other blocks on their schematics, simulated with junction areas and
-estimated wire loads. The noise figures come from .noise with the poly
+of this revision (`make test`, which runs every configuration in `signoff/`),
+`.ci/run` on a clean clone of commit ce33275 with an empty HOME. That run
+ended SIGNOFF PASS for all three configurations. Unless the source says schematic, every figure comes from the
+whole circuit with the core extracted from its layout (capacitance only,
+parallel fingers merged) and the other blocks on their schematics,
+simulated with junction areas and estimated wire loads, and every
+simulation loads the poly resistor with its temperature coefficient
+restored (`make models`). The noise figures come from .noise with the poly
 bodies' thermal noise added by the bench. Corner tt is 1.8 V and 27 C, slow
 is ss at 1.62 V and -40 C with high resistors and capacitors, fast is ff at
 1.98 V and 125 C with low ones.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| core_function, untrimmed V_REF at code 16 | 570 to 630 mV | 603.38 mV | 602.76 mV (fast) | extracted, lazref_core.toml |
-| function_typical, untrimmed V_REF at code 16 | 570 to 630 mV | 603.38 mV | tt | extracted |
-| function, untrimmed V_REF at code 16 | 570 to 630 mV | 603.38 mV | 602.76 mV (fast) | extracted |
-| vref, trimmed V_REF at 27 C | 598.2 to 601.8 mV | 599.23 mV | 600.78 mV (fast) | extracted |
-| vref_mismatch, 20 samples at tt | 598.2 to 601.8 mV | 598.87 to 600.76 mV | | extracted |
-| tc, box method, -40 to 125 C | at most 25 ppm/C | 5.55 ppm/C | 6.83 ppm/C (fast) | extracted |
-| tc_mismatch, 20 samples at tt | at most 60 ppm/C | 5.33 to 30.46 ppm/C | | extracted |
-| tc_stretch (stretch) | at most 10 ppm/C | 5.55 ppm/C | | extracted |
-| noise_1k into 10 pF | at most 500 nV/rtHz | 165.0 nV/rtHz | 165.0 nV/rtHz (tt) | extracted, .noise |
-| noise_1k_schematic into 10 pF | at most 500 nV/rtHz | 165.0 nV/rtHz | 165.0 nV/rtHz (tt) | schematic, .noise |
-| noise_integrated, 10 Hz to 100 kHz (stretch) | at most 150 uVrms | 50.3 uVrms | 50.4 uVrms (slow) | extracted, .noise |
-| psrr_1k | at least 45 dB | 86.9 dB | 67.8 dB (slow) | extracted |
-| supply_current | at most 50 uA | 29.6 uA | | extracted |
-| startup, 1% after a 10 us ramp | at most 200 us | 113.2 to 125.0 us | 161.9 us (slow, 125 C) | extracted |
-| startup_idle | at most 50 nA | 35.4 nA | 40.9 nA (fast) | extracted |
-| stability_a0, phase margin | at least 45 deg | 66.8 deg | 57.9 deg (slow) | extracted |
-| stability_a1, phase margin | at least 45 deg | 128.4 deg | 128.2 deg (slow) | extracted |
-| stability_a2, phase margin | at least 45 deg | 128.8 deg | 127.7 deg (slow) | extracted |
-| model, model against transistors, -40 to 125 C | at most 1 mV | 0.288 mV | 0.288 mV (tt) | model against extracted |
+| core_function, untrimmed V_REF at code 16 | 570 to 630 mV | 601.90 mV | 602.34 mV (slow) | extracted, lazref_core.toml |
+| function_typical, untrimmed V_REF at code 16 | 570 to 630 mV | 601.90 mV | tt | extracted |
+| function, untrimmed V_REF at code 16 | 570 to 630 mV | 601.90 mV | 602.34 mV (slow) | extracted |
+| vref, trimmed V_REF at 27 C | 598.2 to 601.8 mV | 599.85 mV | 599.40 mV (fast) | extracted |
+| vref_mismatch, 20 samples at tt | 598.2 to 601.8 mV | 598.84 to 600.89 mV | | extracted |
+| tc, box method, -40 to 125 C | at most 25 ppm/C | 2.71 ppm/C | 3.68 ppm/C (fast) | extracted |
+| tc_mismatch, 20 samples at tt | at most 60 ppm/C | 1.85 to 29.20 ppm/C | | extracted |
+| tc_stretch (stretch) | at most 10 ppm/C | 2.71 ppm/C | | extracted |
+| noise_1k into 10 pF | at most 500 nV/rtHz | 144.2 nV/rtHz | 144.2 nV/rtHz (tt) | extracted, .noise |
+| noise_1k_schematic into 10 pF | at most 500 nV/rtHz | 144.2 nV/rtHz | 144.2 nV/rtHz (tt) | schematic, .noise |
+| noise_integrated, 10 Hz to 100 kHz (stretch) | at most 150 uVrms | 44.1 uVrms | 44.5 uVrms (slow) | extracted, .noise |
+| psrr_1k | at least 45 dB | 83.9 dB | 69.6 dB (slow) | extracted |
+| supply_current | at most 50 uA | 30.2 uA | | extracted |
+| startup, 1% after a 10 us ramp | at most 200 us | 103.0 to 142.5 us | 177.9 us (slow, -40 C) | extracted |
+| startup_idle | at most 50 nA | 35.0 nA | 40.5 nA (fast) | extracted |
+| stability_a0, phase margin | at least 45 deg | 65.4 deg | 54.8 deg (slow) | extracted |
+| stability_a1, phase margin | at least 45 deg | 116.6 deg | 115.2 deg (slow) | extracted |
+| stability_a2, phase margin | at least 45 deg | 112.8 deg | 110.8 deg (slow) | extracted |
+| model, model against transistors, -40 to 125 C | at most 1 mV | 0.175 mV | 0.209 mV (slow) | model against extracted |
 | trim_logic, testbench failures | 0 | 0 | | Icarus, RTL |
 | trim_logic_checks, cases checked | at least 6 | 22 | | Icarus, RTL |
 | trim_logic_reset, unknown output bits after reset | 0 | 0 | | Icarus, RTL |
@@ -99,16 +98,17 @@ The project's own rows are given in the next table, from the same run.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| startup_overshoot, peak above final | at most 5% | 0.033 to 0.181% | 1.412% (fast, 125 C) | extracted |
-| startup_offset, adverse A0 and release offsets | at most 200 us | 108.7 to 123.7 us | 159.7 us (slow, 125 C) | extracted |
-| startup_offset_overshoot | at most 5% | 0.080 to 0.368% | 0.491% (slow, 27 C) | extracted |
-| code_step, 0.1% after code 16 to 15 | at most 10 ms | 0.034 ms | | extracted |
-| code_step_down, 16 to 0, at 27 C | at most 10 ms | 0.070 ms | 0.090 ms (slow) | extracted |
-| code_step_up, 16 to 31, at 27 C | at most 10 ms | 0.068 ms | 0.089 ms (slow) | extracted |
-| code_step_lsb, 16 to 17, at 27 C | at most 10 ms | 0.047 ms | 0.057 ms (slow) | extracted |
-| amp_margin, least output margin of A0 to A2 | at least 50 mV | 341.4 mV | 92.8 mV (slow) | extracted |
-| leakage_bend, V_REF at 125 C against its 60 to 90 C line | -50 to 50 uV | -8.3 uV | -9.6 uV (slow) | extracted |
-| stability_a1_cold_high, A1 at 1.98 V and -40 C | at least 45 deg | | 122.7 deg (fast) | extracted |
+| startup_overshoot, peak above final | at most 5% | 0.000% | 0.003% (slow, 27 C) | extracted |
+| startup_cold_high, slow at 1.98 V and -40 C | at most 200 us | | 179.0 us (slow) | extracted |
+| startup_offset, adverse A0 and release offsets | at most 200 us | 96.9 to 142.9 us | 174.1 us (slow, -40 C) | extracted |
+| startup_offset_overshoot | at most 5% | 0.004 to 0.008% | 0.028% (slow, 27 C) | extracted |
+| code_step, 0.1% after code 16 to 15 | at most 10 ms | 0.031 ms | | extracted |
+| code_step_down, 16 to 0, at 27 C | at most 10 ms | 0.067 ms | 0.087 ms (slow) | extracted |
+| code_step_up, 16 to 31, at 27 C | at most 10 ms | 0.065 ms | 0.086 ms (slow) | extracted |
+| code_step_lsb, 16 to 17, at 27 C | at most 10 ms | 0.044 ms | 0.055 ms (slow) | extracted |
+| amp_margin, least output margin of A0 to A2 | at least 50 mV | 338.0 mV | 109.2 mV (slow) | extracted |
+| leakage_bend, V_REF at 125 C against its 60 to 90 C line | -50 to 50 uV | 3.56 uV | -3.92 uV (slow) | extracted |
+| stability_a1_cold_high, A1 at 1.98 V and -40 C | at least 45 deg | | 111.8 deg (fast) | extracted |
 
 The startup rows run at -40, 27 and 125 C at every corner, and the tt column
 gives the range of the three. The drawn core has zero DRC errors in the
@@ -117,11 +117,31 @@ KLayout and Magic decks and matches its schematic in LVS
 caught: the layout fault by LVS, the start-up fault by startup_overshoot,
 the divider fault (one unit short in D's divider) by the model row, and the
 logic fault (a tie that keeps the higher code) by the trim logic bench.
-Every row is met. `signoff/pending` holds one project row: the slope sigma of the 200-sample run against the plan's budget. Over 200 mismatch samples at
-tt on the extracted core the slope sigma is 20.16 ppm/C and 1 sample
-exceeds 60 ppm/C (design notes, section 3.1); both come from sample 179,
-whose -40 C point is a false point of the sweep, and without it the slope
-sigma is 15.55 ppm/C and no sample exceeds 60 ppm/C.
+Every row is met. `signoff/pending` holds the two modes that the
+specification names for later, the start-up margin against the plan's
+160 us, the CI budget, and the mismatch budget: over 200 samples at tt on
+the extracted core the slope sigma is 12.28 ppm/C against 18 and none of
+the 192 samples that finished exceeds 60 ppm/C, but 8 samples stopped in
+the bench before giving a figure (design notes 4.4).
+
+The time of each part of that run is given in the next table, from the
+part times that `.ci/run` and the Makefile print. The 200-sample mismatch
+run of design notes 4.4 ran beside it on 5 of the 8 cores, so the machine
+was oversubscribed.
+
+| part | wall time |
+|---|---|
+| make typical (models, layout, extraction, function at tt) | 76 s |
+| tests (pytest, 498 tests) | 32 s |
+| signoff/lazref_core.toml | 69 s |
+| signoff/lazref.toml, of which its three faults 379 s | 3047 s |
+| signoff/lazref_schematic.toml | 69 s |
+| whole `.ci/run` | 55 min 3 s |
+
+`/usr/bin/time -v` gave 12,587 s of user and 102 s of system time, 211.5
+core-minutes, against the budget of 150 core-minutes and 30 minutes of wall
+time on 8 cores (Lazref architecture, section 4). With the machine shared,
+neither figure shows the budget, and the item stands in `signoff/pending`.
 
 ## 3. Set-up
 
