@@ -59,8 +59,9 @@ xen  en   det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xep  en   det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Two stacks of two W 1 L 20 limit the kick to about 4 uA into vg, which
-* carries over 130 pF of mirror gate. W 0.42 at L 20 falls in a model bin
+* Two stacks of two W 1 L 20 limit the kick to about 4 uA into vg at 1.8 V
+* (5.9 uA at 1.98 V, as it grows with the supply), which carries over
+* 130 pF of mirror gate and 26.5 pF of loop capacitor. W 0.42 at L 20 falls in a model bin
 * that fails at ss (negative Pclm). The lower one is always on, so su1 sits
 * at vss while the kick is off instead of floating between two off channels
 * (where en's fall threw it to 3.4 V).
