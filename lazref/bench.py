@@ -207,6 +207,48 @@ def ramp_body(code, top="lazref", extra_ports=(), extra_body="", trim=None):
                       extra_body])
 
 
+def dip_supply(level, fall_us, hold_us, rise_us, start_us):
+    """Supply source that starts at vdd, falls to level, stays there and
+    returns. The rise starts at start_us + fall_us + hold_us."""
+    for name, value in (("fall_us", fall_us), ("hold_us", hold_us), ("rise_us", rise_us),
+                        ("start_us", start_us)):
+        if not value > 0:
+            raise BenchError(f"dip {name} must be positive, got {value}")
+    if not 0 <= level:
+        raise BenchError(f"dip level {level} V is negative")
+    points = [(0.0, "{vdd}"), (start_us, "{vdd}"), (start_us + fall_us, f"{level:g}"),
+              (start_us + fall_us + hold_us, f"{level:g}"),
+              (start_us + fall_us + hold_us + rise_us, "{vdd}")]
+    wave = " ".join(f"{time:g}u {value}" for time, value in points)
+    return f"vsupply supply 0 pwl({wave})\nrsupply supply vdd {SUPPLY_OHM:g}"
+
+
+STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def standard_cell(name, library=None):
+    """Subcircuit text of one cell of the kit's standard-cell netlist."""
+    if library is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise BenchError("PDK_ROOT is not set")
+        library = Path(root) / STANDARD_CELLS
+    try:
+        text = Path(library).read_text()
+    except OSError as error:
+        raise BenchError(f"{library}: cannot read ({error.strerror})") from None
+    lines = text.splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name.lower()]), None)
+    if start is None:
+        raise BenchError(f"{library}: no cell {name}")
+    end = next((i for i in range(start + 1, len(lines))
+                if lines[i].lower().split()[:1] in ([".ends"], [".subckt"])), None)
+    if end is None or not lines[end].lower().startswith(".ends"):
+        raise BenchError(f"{library}: cell {name} has no .ends")
+    return "\n".join(lines[start:end + 1]) + "\n"
+
+
 # =============================================================================
 # Running ngspice
 # =============================================================================

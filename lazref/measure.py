@@ -369,6 +369,30 @@ def settling_time(t, v, final, tolerance, t_start=0.0):
     return float(entry - t_start)
 
 
+def recovery_time(t, v, final, tolerance, t_start):
+    """settling_time from t_start, or zero where v lies within the band
+    from t_start to the last sample. ValueError is raised as in
+    settling_time when v is outside the band at the last sample."""
+    time = _real_array("t", t, minimum=2)
+    value = _real_array("v", v, minimum=2)
+    _same_length(("t", time), ("v", value))
+    _increasing("t", time)
+    final = _real_scalar("final", final)
+    tolerance = _real_scalar("tolerance", tolerance)
+    t_start = _real_scalar("t_start", t_start)
+    if tolerance <= 0:
+        raise ValueError(f"tolerance: must be positive, got {tolerance}")
+    if not time[0] <= t_start < time[-1]:
+        raise ValueError(f"t_start {t_start} outside the time axis "
+                         f"[{time[0]}, {time[-1]})")
+
+    window = np.concatenate(([np.interp(t_start, time, value)],
+                             value[np.searchsorted(time, t_start, side="right"):]))
+    if np.all(np.abs(window - final) <= tolerance * abs(final)):
+        return 0.0
+    return settling_time(time, value, final, tolerance, t_start)
+
+
 def falling_time(t, v, level):
     """First time at which v falls through level from above, interpolated
     between the samples around it.

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -196,3 +197,44 @@ def test_resistor_chain_takes_parallel_units():
 def test_resistor_chain_fails_without_chain(subckt, start):
     with pytest.raises(BenchError):
         bench.resistor_chain(CHAIN, subckt, start)
+
+
+# =============================================================================
+# Supply dip and standard cells
+# =============================================================================
+
+CELLS = Path(__file__).resolve().parent / "cases" / "standard_cells.spice"
+
+
+def test_dip_supply_points():
+    text = bench.dip_supply(0.75, 5.0, 20.0, 10.0, 2.0)
+    source, resistor = text.splitlines()
+
+    assert source == "vsupply supply 0 pwl(0u {vdd} 2u {vdd} 7u 0.75 27u 0.75 37u {vdd})"
+    assert resistor == "rsupply supply vdd 1"
+
+
+@pytest.mark.parametrize("arguments", [(-0.1, 5.0, 20.0, 10.0, 2.0), (0.9, 0.0, 20.0, 10.0, 2.0),
+                                       (0.9, 5.0, -1.0, 10.0, 2.0), (0.9, 5.0, 20.0, 10.0, 0.0)])
+def test_dip_supply_bad_shape_raises(arguments):
+    with pytest.raises(BenchError):
+        bench.dip_supply(*arguments)
+
+
+def test_standard_cell_takes_one_subcircuit():
+    text = bench.standard_cell("cell_inv", CELLS)
+
+    assert text.splitlines()[0] == ".subckt cell_inv A VGND VNB VPB VPWR Y"
+    assert text.splitlines()[-1] == ".ends"
+    assert "cell_buf" not in text and "XB" not in text
+
+
+@pytest.mark.parametrize("name", ["cell_missing", "cell_open"])
+def test_standard_cell_missing_or_unterminated_raises(name):
+    with pytest.raises(BenchError):
+        bench.standard_cell(name, CELLS)
+
+
+def test_standard_cell_unreadable_library_raises(tmp_path):
+    with pytest.raises(BenchError):
+        bench.standard_cell("cell_inv", tmp_path / "missing.spice")

@@ -24,6 +24,7 @@ from lazref.measure import (
     phase_margin,
     psrr_db,
     read_wrdata,
+    recovery_time,
     settling_time,
     tian_loop_gain,
     value_at,
@@ -191,6 +192,56 @@ def test_settling_uses_given_final_value():
 def test_settling_bad_input_raises(t, v):
     with pytest.raises(ValueError):
         settling_time(t, v, 0.6, 0.01)
+
+
+def test_recovery_after_a_dip_known_answer():
+    # V_REF pulled to half, then back from 2 TAU on
+    t, v = exponential(final=0.6, start=0.3, t_step=2 * TAU, points=30001)
+
+    assert recovery_time(t, v, 0.6, 0.01, 2 * TAU) == pytest.approx(TAU * math.log(50),
+                                                                    rel=1e-4)
+
+
+def test_recovery_above_final_known_answer():
+    t, v = exponential(final=0.6, start=0.9, t_step=2 * TAU, points=30001)
+
+    assert recovery_time(t, v, 0.6, 0.01, 2 * TAU) == pytest.approx(TAU * math.log(50),
+                                                                    rel=1e-4)
+
+
+def test_recovery_is_zero_inside_the_band():
+    # a dip that left V_REF out of the band only before the return
+    t = np.arange(6.0)
+    v = [0.6, 0.5, 0.5, 0.598, 0.6, 0.601]
+
+    assert recovery_time(t, v, 0.6, 0.01, 3.0) == 0.0
+
+
+def test_recovery_counts_a_later_exit():
+    t = np.arange(7.0)
+    v = [0.6, 0.5, 0.6, 0.6, 0.5, 0.6, 0.6]
+
+    assert recovery_time(t, v, 0.6, 0.01, 2.0) == pytest.approx(4.0 + 0.094 / 0.1 - 2.0,
+                                                                rel=1e-9)
+
+
+def test_recovery_not_settled_raises():
+    t, v = exponential(final=0.6, start=0.3, t_step=2 * TAU, points=30001)
+
+    with pytest.raises(ValueError, match="not settled"):
+        recovery_time(t, v, 0.7, 0.01, 2 * TAU)
+
+
+@pytest.mark.parametrize("t, v, t_start", [
+    ([0.0, 1.0, 2.0], [0.6, 0.6], 0.5),
+    ([0.0, 1.0, 2.0], [0.6, float("nan"), 0.6], 0.5),
+    ([0.0, 2.0, 1.0], [0.6, 0.6, 0.6], 0.5),
+    ([0.0, 1.0, 2.0], [0.6, 0.6, 0.6], 2.0),
+    ([0.0, 1.0, 2.0], ["0.6", "0.6", "0.6"], 0.5),
+])
+def test_recovery_bad_input_raises(t, v, t_start):
+    with pytest.raises(ValueError):
+        recovery_time(t, v, 0.6, 0.01, t_start)
 
 
 # =============================================================================
