@@ -9,7 +9,7 @@ CORE    := signoff/lazref_core.toml
 CONFIGS := $(CORE) $(CONFIG) signoff/lazref_schematic.toml
 EXTRACTED := build/extracted/lazref_core
 
-.PHONY: all models older-card typical layout extract plot plots sweeps test signoff crossings startup-grid trim startup-mismatch mismatch mismatch-shares bow pending clean
+.PHONY: all models older-card typical layout extract plot plots sweeps test signoff crossings startup-grid startup-dip-grid trim startup-mismatch mismatch mismatch-shares bow pending clean
 
 all: test
 
@@ -87,6 +87,16 @@ startup-grid: extract
 	-$(SIGNOFF) sim sweeps/startup_grid.toml startup -j 2 --out build/startup_grid
 	$(PYTHON) -m lazref.sweep --grid build/startup_grid/spec/values.csv \
 		sweeps/startup_grid.toml build/startup_grid
+
+# supply dips to 0 to 1.5 V in 0.1 V steps at the same 60 points, outside CI
+# (about 12 core-hours); the sim fails wherever a level does not settle, so
+# its exit status is ignored and the summary lists every point and level. The
+# summary fails only when a point's log is missing or can't be read.
+startup-dip-grid: extract
+	git describe --always --dirty > build/startup_dip_grid.commit
+	-$(SIGNOFF) sim sweeps/startup_dip_grid.toml startup_dip -j 2 --out build/startup_dip_grid
+	$(PYTHON) -m lazref.dip_grid sweeps/startup_dip_grid.toml build/startup_dip_grid \
+		--commit "$$(cat build/startup_dip_grid.commit)"
 
 # production trim of one die at 27 C: V_REF read at code 16, the code from
 # the trim RTL in Icarus, the code moved onto the running die's pins, and

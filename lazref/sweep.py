@@ -120,17 +120,24 @@ def summary(records, bounds):
     return "\n".join(lines) + "\n"
 
 
-def write(records, text, folder):
+def write_record(folder, table, header, lines, text):
+    """One CSV line per record, and summary.txt beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "samples.csv", "w", newline="") as stream:
+    with open(folder / table, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["a0_towards", "sample", "settle_us", "overshoot_pct", "status"])
-        for record in records:
-            writer.writerow([record.sign, record.sample, number(record.settle_us, "{:.2f}"),
-                             number(record.overshoot_pct, "{:.3f}"),
-                             "fail" if record.failed else "pass"])
+        writer.writerow(header)
+        writer.writerows(lines)
     (folder / "summary.txt").write_text(text)
+
+
+def write(records, text, folder):
+    write_record(folder, "samples.csv",
+                 ["a0_towards", "sample", "settle_us", "overshoot_pct", "status"],
+                 [[record.sign, record.sample, number(record.settle_us, "{:.2f}"),
+                   number(record.overshoot_pct, "{:.3f}"),
+                   "fail" if record.failed else "pass"] for record in records],
+                 text)
 
 
 # =============================================================================
@@ -176,8 +183,12 @@ class Point:
 
     @property
     def where(self):
-        return (f"{self.corner.process}, {self.corner.vdd:g} V, {self.temp:g} C, "
-                f"{self.corner.passives} R and C ({self.corner.name})")
+        return point_name(self.corner, self.temp)
+
+
+def point_name(corner, temp):
+    return (f"{corner.process}, {corner.vdd:g} V, {temp:g} C, "
+            f"{corner.passives} R and C ({corner.name})")
 
 
 def grid_row(rows, figure, config):
@@ -191,11 +202,12 @@ def grid_row(rows, figure, config):
     return found[0]["name"], float(found[0]["max"]), temps
 
 
-def grid_limits(config):
-    """Corners, temperatures and both rows of the grid's own configuration."""
+def grid_table(config):
+    """A grid configuration's tables and its corners."""
     try:
         table = tomllib.loads(Path(config).read_text())
-        rows = table["spec"]
+        if not isinstance(table["spec"], list):
+            raise TypeError("spec is not a list of rows")
         corners = tuple(GridCorner(corner["name"], corner["process"], float(corner["vdd"]),
                                    corner["res"])
                         for corner in table["corner"])
@@ -203,6 +215,13 @@ def grid_limits(config):
         raise ValueError(f"{config}: unreadable configuration ({error!r})") from None
     if not corners:
         raise ValueError(f"{config}: no corners")
+    return table, corners
+
+
+def grid_limits(config):
+    """Corners, temperatures and both rows of the grid's own configuration."""
+    table, corners = grid_table(config)
+    rows = table["spec"]
     settle_row, settle_max, temps = grid_row(rows, SETTLE_FIGURE, config)
     overshoot_row, overshoot_max, overshoot_temps = grid_row(rows, OVERSHOOT_FIGURE, config)
     if temps != overshoot_temps:
@@ -210,9 +229,10 @@ def grid_limits(config):
     return Grid(corners, temps, settle_row, settle_max, overshoot_row, overshoot_max)
 
 
-def read_grid_values(path, grid):
-    """Values of both grid rows from signoff's values.csv, by row, corner and
-    temperature."""
+def read_grid_values(path, grid, rows=None):
+    """Values of the grid rows (both start-up rows unless given) from
+    signoff's values.csv, by row, corner and temperature."""
+    rows = rows or (grid.settle_row, grid.overshoot_row)
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -225,7 +245,7 @@ def read_grid_values(path, grid):
     for number, line in enumerate(reader, start=2):
         if line["row"] is None or line["where"] is None or line["value"] is None:
             raise ValueError(f"{path}:{number}: short line")
-        if line["row"] not in (grid.settle_row, grid.overshoot_row):
+        if line["row"] not in rows:
             continue
         match = GRID_WHERE.match(line["where"])
         if match is None or match.group(1) not in names:
@@ -250,31 +270,50 @@ def read_grid_logs(spec_dir, grid):
     signoff writes no value of a row to values.csv once one of its runs has
     failed, so the logs stand in for every point."""
     bench, settle_name = SETTLE_FIGURE.split(".")
-    overshoot_name = OVERSHOOT_FIGURE.split(".")[1]
+    rows = {settle_name: grid.settle_row, OVERSHOOT_FIGURE.split(".")[1]: grid.overshoot_row}
     values, errors = {}, {}
     for corner in grid.corners:
         for temp in grid.temps:
-            log = Path(spec_dir) / bench / f"{corner.name}_temp_{temp:g}" / "command.log"
+            log = grid_log(spec_dir, bench, corner, temp)
             if not log.is_file():
                 continue
-            for number, line in enumerate(log.read_text().splitlines(), start=1):
-                if line.startswith("error:"):
-                    errors[(corner.name, temp)] = line[len("error:"):].strip()
-                match = FIGURE_LINE.match(line.strip())
-                if match is None or match.group(1) not in (settle_name, overshoot_name):
-                    continue
-                try:
-                    value = float(match.group(2))
-                except ValueError:
-                    raise ValueError(f"{log}:{number}: {match.group(2)!r} is not a number") from None
-                if not math.isfinite(value):
-                    raise ValueError(f"{log}:{number}: value is not finite")
-                row = grid.settle_row if match.group(1) == settle_name else grid.overshoot_row
-                values[(row, corner.name, temp)] = value
-            if (corner.name, temp) in errors:
-                for row in (grid.settle_row, grid.overshoot_row):
-                    values.pop((row, corner.name, temp), None)
+            figures, error = log_figures(log, rows)
+            if error:
+                errors[(corner.name, temp)] = error
+                continue
+            values.update({(rows[name], corner.name, temp): value
+                           for name, value in figures.items()})
     return values, errors
+
+
+def grid_log(spec_dir, bench, corner, temp):
+    return Path(spec_dir) / bench / f"{corner.name}_temp_{temp:g}" / "command.log"
+
+
+def log_figures(log, names):
+    """The named figures in one command log, and its last error line.
+
+    A line that starts with a wanted name but holds no number fails rather
+    than being passed over, because a point would otherwise lose a figure
+    without notice."""
+    figures, error = {}, ""
+    for number, line in enumerate(Path(log).read_text().splitlines(), start=1):
+        if line.startswith("error:"):
+            error = line[len("error:"):].strip()
+        name = line.split("=", 1)[0].strip()
+        if name not in names:
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        if match is None:
+            raise ValueError(f"{log}:{number}: unreadable figure line {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{log}:{number}: {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{log}:{number}: value is not finite")
+        figures[name] = value
+    return figures, error
 
 
 def merged_values(table, logs):
@@ -329,20 +368,20 @@ def grid_summary(points, grid):
     return "\n".join(lines) + "\n"
 
 
+GRID_COLUMNS = ["corner", "process", "vdd", "passives", "temp"]
+
+
+def grid_columns(corner, temp):
+    return [corner.name, corner.process, f"{corner.vdd:g}", corner.passives, f"{temp:g}"]
+
+
 def write_grid(points, text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "points.csv", "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["corner", "process", "vdd", "passives", "temp", "settle_us",
-                         "overshoot_pct", "status"])
-        for point in points:
-            writer.writerow([point.corner.name, point.corner.process, f"{point.corner.vdd:g}",
-                             point.corner.passives, f"{point.temp:g}",
-                             number(point.settle_us, "{:.2f}"),
-                             number(point.overshoot_pct, "{:.3f}"),
-                             "fail" if point.failed else "pass"])
-    (folder / "summary.txt").write_text(text)
+    write_record(folder, "points.csv",
+                 GRID_COLUMNS + ["settle_us", "overshoot_pct", "status"],
+                 [grid_columns(point.corner, point.temp)
+                  + [number(point.settle_us, "{:.2f}"), number(point.overshoot_pct, "{:.3f}"),
+                     "fail" if point.failed else "pass"] for point in points],
+                 text)
 
 
 # =============================================================================
