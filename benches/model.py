@@ -18,6 +18,8 @@ PNP_UNITS = {"Q1": 4, "Q0": 32, "Q2": 4}       # kit cells in each core PNP
 CHECK_CODES = (0, 31)
 STARTUP_STOP_US = 400.0
 STARTUP_TOLERANCE = 0.01
+DIP_AT_US = 300.0
+DIP_WINDOW_US = 300.0
 
 # Unit currents of the first guess at the core's node voltages. The resistor
 # run needs the voltages only. They land within some 20 mV of the fitted
@@ -147,6 +149,7 @@ def startup_parameters(corner, point, gates, parameters):
         return float(np.interp(corner.temp, TEMPS, values))
 
     delay = model.hold_delay(corner, at_corner(gates["vg"]), at_corner(gates["vbp"]),
+                             at_corner(gates["vcas"]),
                              at_corner(point.v_b), at_corner(point.v_q0))
     capacitance = model.filter_capacitance(corner)
     load = float(drifted(parameters, "RL", corner.temp))
@@ -268,6 +271,19 @@ def main():
                                   bench.CODE_MID, STARTUP_STOP_US)
     emit("startup_settle_us",
          measure.settling_time(time, wave, final["vref"][0], STARTUP_TOLERANCE) * 1e6, "{:.2f}")
+
+    # the dips of the startup_dip row, from a settled model
+    returns_us = DIP_AT_US + bench.DIP_FALL_US + bench.DIP_HOLD_US
+    recoveries = []
+    for level in bench.DIP_LEVELS_V:
+        time, wave = model.model_ramp(corner.workdir, image, corner.vdd, corner.temp,
+                                      bench.CODE_MID, returns_us + DIP_WINDOW_US,
+                                      f"model_dip_{level:g}",
+                                      dip=(level, DIP_AT_US, bench.DIP_FALL_US,
+                                           bench.DIP_HOLD_US, bench.DIP_RISE_US))
+        recoveries.append(measure.recovery_time(time, wave, final["vref"][0], STARTUP_TOLERANCE,
+                                                returns_us * 1e-6))
+    emit("startup_dip_settle_us", max(recoveries) * 1e6, "{:.2f}")
 
     checks = model.model_points(corner.workdir, image,
                                 [(corner.vdd, TEMP_NOMINAL, check) for check in CHECK_CODES],

@@ -14,15 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lazref import bench, measure
 from lazref.bench import BenchError, emit
 
-LEVELS_V  = (0.75, 0.9, 1.1)
 TOLERANCE = 0.01
-
-# dip shape
-START_US = 2.0
-FALL_US  = 5.0
-HOLD_US  = 20.0
-RISE_US  = 10.0
-RETURN_US = START_US + FALL_US + HOLD_US
+START_US  = 2.0
+RETURN_US = START_US + bench.DIP_FALL_US + bench.DIP_HOLD_US
 
 # 100 us past the 200 us limit, so a settling time up to the limit is found
 # and V_REF is seen to stay in the band
@@ -41,7 +35,8 @@ def level_name(level):
 def dip_body(level, code):
     """Supply dip, trim pins from inverters on vdd, and V_REF into 10 pF and
     the gate of an amplifier's PMOS input."""
-    lines = [bench.dip_supply(level, FALL_US, HOLD_US, RISE_US, START_US),
+    lines = [bench.dip_supply(level, bench.DIP_FALL_US, bench.DIP_HOLD_US, bench.DIP_RISE_US,
+                              START_US),
              f"cpin vdd 0 {SUPPLY_PIN_PF:g}p"]
     for bit in range(5):
         driver_in = "0" if (code >> bit) & 1 else "vdd"
@@ -81,7 +76,7 @@ def run_dip(corner, level, seeds, driver):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--levels", type=float, nargs="+", default=list(LEVELS_V),
+    parser.add_argument("--levels", type=float, nargs="+", default=list(bench.DIP_LEVELS_V),
                         help="supply levels of the dips in V")
     arguments = parser.parse_args(argv)
     corner = bench.corner_from_environment()

@@ -207,6 +207,14 @@ def ramp_body(code, top="lazref", extra_ports=(), extra_body="", trim=None):
                       extra_body])
 
 
+# Supply dip from the running state: the levels of the project row and the
+# dip's edges and length
+DIP_LEVELS_V = (0.75, 0.9, 1.1)
+DIP_FALL_US  = 5.0
+DIP_HOLD_US  = 20.0
+DIP_RISE_US  = 10.0
+
+
 def dip_supply(level, fall_us, hold_us, rise_us, start_us):
     """Supply source that starts at vdd, falls to level, stays there and
     returns. The rise starts at start_us + fall_us + hold_us."""

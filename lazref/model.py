@@ -396,8 +396,8 @@ def mirror_run(corner, point, supply):
     name = f"mirrors_{supply:.3f}".replace(".", "p")
     legs = {"leg": "-i(vma)", "m1": "-i(vmr0_top)", "m8": "-i(vmvl)", "idle": "i(vmidle)",
             "load": "i(vmload)"}
-    control = [temperature_sweep(name, ["v(vg)", "v(vn)", "v(vf)", "v(vbp)", "i(vma)",
-                                        "i(vmr0_top)", "i(vmvl)", "i(vmidle)",
+    control = [temperature_sweep(name, ["v(vg)", "v(vn)", "v(vf)", "v(vbp)", "v(vcas)",
+                                        "i(vma)", "i(vmr0_top)", "i(vmvl)", "i(vmidle)",
                                         "i(vmidle_out)", "i(vmload)"]
                                  + [f"i({ammeter})" for ammeter in ammeters])]
     control += nominal_point("nominal", legs)
@@ -414,7 +414,7 @@ def mirror_run(corner, point, supply):
 
     leg = -data["i(vma)"]
     result = {"vg": data["v(vg)"], "vn": data["v(vn)"], "vf": data["v(vf)"],
-              "vbp": data["v(vbp)"], "leg": leg,
+              "vbp": data["v(vbp)"], "vcas": data["v(vcas)"], "leg": leg,
               "ratio": (-data["i(vmvl)"] + data["i(vmidle)"] - data["i(vmload)"]) / leg,
               "leak_vl": -data["i(vmidle)"], "leak_vref": -data["i(vmidle_out)"]}
     for gate in ("vg", "vn", "vf"):
@@ -497,7 +497,7 @@ SUPPLY_SEEN = 0.99
 FILTER_FREQUENCY = 1e3
 
 
-def hold_delay(corner, vg, vbp, v_b, v_q0):
+def hold_delay(corner, vg, vbp, vcas, v_b, v_q0):
     """Hold timer of the start-up leaf alone: the time from the release of
     vg (en falling) to the fall of hold, with the R0 drop appearing at the
     end of a 10 us supply ramp and vg at its running value."""
@@ -506,9 +506,10 @@ def hold_delay(corner, vg, vbp, v_b, v_q0):
         f"vsupply vdd 0 pwl(0 0 {RAMP_US:g}u {corner.vdd:.6g})",
         f"vgate vg 0 pwl(0 0 {RAMP_US:g}u {vg:.6g})",
         f"vbias vbp 0 pwl(0 0 {RAMP_US:g}u {vbp:.6g})",
+        f"vcascode vcas 0 pwl(0 0 {RAMP_US:g}u {vcas:.6g})",
         f"vtop top 0 pwl(0 0 {RAMP_US:g}u {v_b:.6g})",
         f"vbottom bottom 0 pwl(0 0 {RAMP_US:g}u {v_b:.6g} {RELEASE_US:g}u {v_q0:.6g})",
-        "xstart vdd 0 vg top bottom byp hold vbp lazref_startup",
+        "xstart vdd 0 vg top bottom byp hold vbp vcas lazref_startup",
     ])
     control = "\n".join([f"option temp={corner.temp:g}",
                          f"tran 0.1u {STARTUP_STOP_US:g}u 0 0.2u",
@@ -613,11 +614,17 @@ def model_points(workdir, image, points, name="model_points"):
 WAVE_LINE = re.compile(r"^wave (\S+) (\S+) (\S+)$")
 
 
-def model_ramp(workdir, image, vdd, temp, code, stop_us, name="model_ramp"):
-    """Model V_REF after a 10 us supply ramp, as (time in s, V_REF)."""
-    text = run_model(workdir, image, [f"+ramp_us={RAMP_US:g}", f"+stop_us={stop_us:g}",
-                                      f"+vdd={vdd:.6f}", f"+temp={temp:.6f}",
-                                      f"+code={code:d}"], name)
+def model_ramp(workdir, image, vdd, temp, code, stop_us, name="model_ramp", dip=None):
+    """Model V_REF after a 10 us supply ramp, as (time in s, V_REF). dip, as
+    (level in V, and start, fall, hold and rise in us), adds a supply dip."""
+    arguments = [f"+ramp_us={RAMP_US:g}", f"+stop_us={stop_us:g}", f"+vdd={vdd:.6f}",
+                 f"+temp={temp:.6f}", f"+code={code:d}"]
+    if dip is not None:
+        level, start, fall, hold, rise = dip
+        arguments += [f"+dip_level={level:.6f}", f"+dip_at_us={start:g}",
+                      f"+dip_fall_us={fall:g}", f"+dip_hold_us={hold:g}",
+                      f"+dip_rise_us={rise:g}"]
+    text = run_model(workdir, image, arguments, name)
     rows = []
     for line in text.splitlines():
         if not line.startswith("wave"):

@@ -255,7 +255,10 @@ module lazref_model #(
 
     // The core is taken to release vg as the supply reaches VDD_START. V_REF
     // stays at vss for the hold timer's DELAY_US after that, then rises to
-    // its DC value with the time constant TAU_US of R_L and C_F.
+    // its DC value with the time constant TAU_US of R_L and C_F. A supply
+    // that falls below VDD_START restarts the sequence, as the start-up
+    // circuit does once a dip stops the core. Shallower dips that the core
+    // rides through restart the model too, so it gives their worst case.
     localparam real STEP_US = 0.1;
 
     real target;

@@ -50,14 +50,32 @@ module lazref_model_tb;
     endtask
 
     // -------------------------------------------------------------------------
-    // Start-up from a supply ramp
+    // Start-up from a supply ramp, with an optional dip
     // -------------------------------------------------------------------------
 
     real ramp_us, stop_us, final_vdd;
+    real dip_level, dip_at_us, dip_fall_us, dip_hold_us, dip_rise_us;
+    bit  dip = 0;
+
+    function automatic real supply_at(input real time_us);
+        real rise_at;
+        if (time_us < ramp_us)
+            return final_vdd * time_us / ramp_us;
+        if (!dip || time_us < dip_at_us)
+            return final_vdd;
+        if (time_us < dip_at_us + dip_fall_us)
+            return final_vdd + (dip_level - final_vdd) * (time_us - dip_at_us) / dip_fall_us;
+        rise_at = dip_at_us + dip_fall_us + dip_hold_us;
+        if (time_us < rise_at)
+            return dip_level;
+        if (time_us < rise_at + dip_rise_us)
+            return dip_level + (final_vdd - dip_level) * (time_us - rise_at) / dip_rise_us;
+        return final_vdd;
+    endfunction
 
     task automatic ramp;
         for (real time_us = 0.0; time_us <= stop_us; time_us += 1.0) begin
-            vdd = (time_us >= ramp_us) ? final_vdd : final_vdd * time_us / ramp_us;
+            vdd = supply_at(time_us);
             #0.5;
             $display("wave %.1f %.6f %.9e", $realtime - 0.5, vdd, vref);
             #0.5;
@@ -75,6 +93,16 @@ module lazref_model_tb;
             if (!$value$plusargs("code=%d", code))
                 code = 16;
             trim = code[4:0];
+            if ($value$plusargs("dip_level=%f", dip_level)) begin
+                if (!$value$plusargs("dip_at_us=%f", dip_at_us) ||
+                    !$value$plusargs("dip_fall_us=%f", dip_fall_us) ||
+                    !$value$plusargs("dip_hold_us=%f", dip_hold_us) ||
+                    !$value$plusargs("dip_rise_us=%f", dip_rise_us))
+                    $fatal(1, "model error: a dip needs its time, edges and length");
+                if (dip_at_us < ramp_us || dip_fall_us <= 0.0 || dip_rise_us <= 0.0)
+                    $fatal(1, "model error: dip before the end of the ramp or without edges");
+                dip = 1;
+            end
             ramp();
         end
         $display("model done");

@@ -5,32 +5,86 @@
 * I_Q0 R0. Once the core runs it is V_T ln 8. In every resistor-only state Q0
 * and Q1 carry almost nothing and the drop is near zero. The comparator trips
 * at about V_T, so vg is released only once Q1 conducts about half its current.
+* The comparator is biased from vcas, which is self-biased and present
+* whenever the supply is, so det follows the drop in every state. A supply
+* dip that stops the core pulls det low, and the kick, the hold and the
+* bypass run again.
 
-.subckt lazref_startup vdd vss vg r0_top r0_bottom byp hold vbp
+.subckt lazref_startup vdd vss vg r0_top r0_bottom byp hold vbp vcas
 
 * -----------------------------------------------------------------------------
 * Release comparator
 * -----------------------------------------------------------------------------
-* Tail from a long copy of vg, about 7 nA and zero while the core is off.
-* Five W 1 L 20 in series carry a fifth of a core finger. vbp would lag vg
-* by tens of us at power-up and release the kick late.
-xcb1 cb1 vg  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcb2 cb2 vg  cb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcb3 cb3 vg  cb2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcb4 cb4 vg  cb3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcb5 cbn vg  cb4 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail from a long copy of vcas, 5 to 18 nA over the corners (a twenty-fifth
+* of the cascode bias). A copy of vg would be zero in the zero state and leave
+* det floating at whatever level a supply dip left it.
+xcb1  cb1  vcas vdd  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb2  cb2  vcas cb1  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb3  cb3  vcas cb2  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb4  cb4  vcas cb3  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb5  cb5  vcas cb4  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb6  cb6  vcas cb5  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb7  cb7  vcas cb6  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb8  cb8  vcas cb7  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb9  cb9  vcas cb8  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb10 cb10 vcas cb9  vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb11 cb11 vcas cb10 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb12 cb12 vcas cb11 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb13 cb13 vcas cb12 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb14 cb14 vcas cb13 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb15 cb15 vcas cb14 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb16 cb16 vcas cb15 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb17 cb17 vcas cb16 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb18 cb18 vcas cb17 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb19 cb19 vcas cb18 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb20 cb20 vcas cb19 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb21 cb21 vcas cb20 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb22 cb22 vcas cb21 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb23 cb23 vcas cb22 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb24 cb24 vcas cb23 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb25 cb25 vcas cb24 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb26 cb26 vcas cb25 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb27 cb27 vcas cb26 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb28 cb28 vcas cb27 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb29 cb29 vcas cb28 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcb30 cbn  vcas cb29 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
++ ad=0.17 as=0.17 pd=1.78 ps=1.78
 xcbn cbn cbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xct  tail cbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Tail boost while the kick runs. 7 nA alone slews det too slowly, and the
-* kick then drives vg far below its final value before release. The boost
-* stops with the kick, so it costs no idle current.
+* Tail boost while the kick runs. The tail alone slews det too slowly, and
+* the kick then drives vg far below its final value before release. The
+* boost stops with the kick, so it costs no idle current.
 xctb tail en  vss vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -46,11 +100,12 @@ xld  ld   ld  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 xlo  det  ld  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* In the zero state the comparator has no bias, so det is held low by its
-* capacitor at power-up and by junction leakage after that
-xdl  det  vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* Third input at the tail bias. In the zero state r0_top and r0_bottom sit
+* at vss and the pair is cut off, so this device takes the tail and pulls
+* det low. Running, the inputs sit above cbn, by 25 mV at 125 C, and it
+* carries at most 1.3% of the tail.
+xpz  det  cbn       tail vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd  det  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * -----------------------------------------------------------------------------
 * Pull-down of vg

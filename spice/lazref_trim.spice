@@ -255,6 +255,10 @@ xkt1 kt1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 xkt2 ktm vbp kt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xktc ktm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The start-up's hold empties the timer as well, so after a supply dip the
+* window restarts with the start-up bypass and keeps no state from the dip
+xkh  ktm hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Bypass gate, high while byp is high or the timer runs. The weak ktm device
 * lifts the threshold as in the start-up timer.

@@ -131,5 +131,5 @@ def test_design_with_the_pnp_group_on():
     assert "xr1_1a a r1_15 vss sky130_fd_pr__res_xhigh_po_5p73 l=238.5 mult=1e+12" in core
     trim = lines_of(text, "lazref_trim_pnp")
     assert any(line.startswith("xu4a ") and "m=4 mult=4e+12" in line for line in trim)
-    assert "xstart vdd vss vg r0_top r0_bottom byp hold vbp lazref_startup_pnp" in lines_of(
+    assert "xstart vdd vss vg r0_top r0_bottom byp hold vbp vcas lazref_startup_pnp" in lines_of(
         text, "lazref")

@@ -2,12 +2,13 @@
 # test_model.py      Model fits, netlist copies and model output parsing
 # =============================================================================
 
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lazref import model
+from lazref import measure, model
 from lazref.bench import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -236,7 +237,7 @@ class MirrorCorner:
 def mirror_data(leg):
     flat = np.ones(len(model.TEMPS))
     data = {"v(vg)": 0.9 * flat, "v(vn)": 0.8 * flat, "v(vf)": 0.7 * flat, "v(vbp)": 1.0 * flat,
-            "i(vma)": -leg * flat, "i(vmr0_top)": -leg * flat,
+            "v(vcas)": 0.3 * flat, "i(vma)": -leg * flat, "i(vmr0_top)": -leg * flat,
             "i(vmvl)": -284 / 300 * leg * flat, "i(vmidle)": -2e-12 * flat,
             "i(vmidle_out)": -1e-13 * flat, "i(vmload)": (-2e-12 - 16 / 300 * leg) * flat}
     data.update({f"i({name})": 1e-12 * flat for name in
@@ -270,6 +271,7 @@ def test_mirror_run_units_known_answer(monkeypatch, tmp_path):
     assert result["ratio"] == pytest.approx(np.full(len(model.TEMPS), 300 / 300))
     assert result["leak_vl"] == pytest.approx(np.full(len(model.TEMPS), 2e-12))
     assert result["load_vg"] == pytest.approx(np.full(len(model.TEMPS), 3e-12))
+    assert result["vcas"] == pytest.approx(np.full(len(model.TEMPS), 0.3))
     # two trim leaves, whatever the number of bits
     leaves = [line for line in seen["body"].splitlines() if line.endswith("lazref_trim")]
     assert [line.split()[0] for line in leaves] == ["xidle", "xload"]
@@ -299,6 +301,31 @@ def test_model_points_through_icarus(tmp_path):
     # code 31 is 15/300 above code 16 in the default mirror
     assert result["vref"][1] / result["vref"][0] == pytest.approx(315 / 300, rel=1e-9)
     assert np.all(result["v_b"] == result["v_a"])
+
+
+def test_model_restarts_after_a_dip_below_its_start_level(tmp_path):
+    parameters = {"VDD_START": 1.78, "DELAY_US": 30.0, "TAU_US": 10.0}
+    image = model.compile_model(tmp_path, parameters)
+    final = model.model_points(tmp_path, image, [(1.8, 27.0, 16)])["vref"][0]
+    returns_us = 300.0 + 5.0 + 20.0
+
+    time, wave = model.model_ramp(tmp_path, image, 1.8, 27.0, 16, returns_us + 200.0,
+                                  dip=(0.9, 300.0, 5.0, 20.0, 10.0))
+    assert np.max(np.abs(wave[(time > 310e-6) & (time < returns_us * 1e-6)])) == 0.0
+    # back at 1.78 V 9.78 us into the rise, then the delay and 1% of the rise
+    expected_us = 10.0 * (1.78 - 0.9) / 0.9 + 30.0 + 10.0 * math.log(100)
+    recovery = measure.recovery_time(time, wave, final, 0.01, returns_us * 1e-6)
+    assert recovery * 1e6 == pytest.approx(expected_us, abs=1.5)
+
+    time, wave = model.model_ramp(tmp_path, image, 1.8, 27.0, 16, returns_us + 200.0,
+                                  dip=(1.79, 300.0, 5.0, 20.0, 10.0))
+    assert measure.recovery_time(time, wave, final, 0.01, returns_us * 1e-6) == 0.0
+
+
+def test_model_dip_inside_the_ramp_fails(tmp_path):
+    image = model.compile_model(tmp_path, {})
+    with pytest.raises(BenchError):
+        model.model_ramp(tmp_path, image, 1.8, 27.0, 16, 200.0, dip=(0.9, 5.0, 5.0, 20.0, 10.0))
 
 
 def test_model_rejects_a_bad_code(tmp_path):
