@@ -102,8 +102,8 @@ xlo  det  ld  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 
 * Third input at the tail bias. In the zero state r0_top and r0_bottom sit
 * at vss and the pair is cut off, so this device takes the tail and pulls
-* det low. Running, the inputs sit above cbn, by 25 mV at 125 C, and it
-* carries at most 1.3% of the tail.
+* det low. Running, it carries at most 1.3% of the tail, at 125 C where the
+* inputs fall to about its gate voltage.
 xpz  det  cbn       tail vss sky130_fd_pr__nfet_01v8 w=1 l=20
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
