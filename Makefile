@@ -92,9 +92,10 @@ startup-grid: extract
 # (about 12 core-hours); the sim fails wherever a level does not settle, so
 # its exit status is ignored and the summary lists every point and level. The
 # summary fails only when a point's log is missing or can't be read.
+DIP_JOBS ?= 2
 startup-dip-grid: extract
 	git describe --always --dirty > build/startup_dip_grid.commit
-	-$(SIGNOFF) sim sweeps/startup_dip_grid.toml startup_dip -j 2 --out build/startup_dip_grid
+	-$(SIGNOFF) sim sweeps/startup_dip_grid.toml startup_dip -j $(DIP_JOBS) --out build/startup_dip_grid
 	$(PYTHON) -m lazref.dip_grid sweeps/startup_dip_grid.toml build/startup_dip_grid \
 		--commit "$$(cat build/startup_dip_grid.commit)"
 
