@@ -324,15 +324,16 @@ def leakage_bend(temps, drops, reference=27.0):
     return float(change[np.argmax(np.abs(change))])
 
 
-def settling_time(t, v, final, tolerance, t_start=0.0):
+def settling_time(t, v, final, tolerance, t_start=0.0, inside=None):
     """Time from t_start until v stays within tolerance * |final| of final.
 
     The answer is the last entry into the band, interpolated linearly between
     the samples around it, minus t_start. final must come from the bench
     (for example a separate operating point), never from the last sample.
     ValueError is raised when v is outside the band at the last sample, when
-    v is already inside the band at t_start (nothing to settle), and when
-    t_start is not inside the time axis.
+    v is already inside the band at t_start (nothing to settle) unless a
+    value for that case is given as inside, and when t_start is not inside
+    the time axis.
     """
     time = _real_array("t", t, minimum=2)
     value = _real_array("v", v, minimum=2)
@@ -359,6 +360,8 @@ def settling_time(t, v, final, tolerance, t_start=0.0):
     if outside[-1]:
         raise ValueError("v is outside the band at the last sample (not settled)")
     if not np.any(outside):
+        if inside is not None:
+            return inside
         raise ValueError("v is already inside the band at t_start")
 
     # Last entry into the band
@@ -371,26 +374,8 @@ def settling_time(t, v, final, tolerance, t_start=0.0):
 
 def recovery_time(t, v, final, tolerance, t_start):
     """settling_time from t_start, or zero where v lies within the band
-    from t_start to the last sample. ValueError is raised as in
-    settling_time when v is outside the band at the last sample."""
-    time = _real_array("t", t, minimum=2)
-    value = _real_array("v", v, minimum=2)
-    _same_length(("t", time), ("v", value))
-    _increasing("t", time)
-    final = _real_scalar("final", final)
-    tolerance = _real_scalar("tolerance", tolerance)
-    t_start = _real_scalar("t_start", t_start)
-    if tolerance <= 0:
-        raise ValueError(f"tolerance: must be positive, got {tolerance}")
-    if not time[0] <= t_start < time[-1]:
-        raise ValueError(f"t_start {t_start} outside the time axis "
-                         f"[{time[0]}, {time[-1]})")
-
-    window = np.concatenate(([np.interp(t_start, time, value)],
-                             value[np.searchsorted(time, t_start, side="right"):]))
-    if np.all(np.abs(window - final) <= tolerance * abs(final)):
-        return 0.0
-    return settling_time(time, value, final, tolerance, t_start)
+    from t_start to the last sample."""
+    return settling_time(t, v, final, tolerance, t_start, inside=0.0)
 
 
 def falling_time(t, v, level):
