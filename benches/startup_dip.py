@@ -41,6 +41,7 @@ def dip_body(level, code):
     for bit in range(5):
         driver_in = "0" if (code >> bit) & 1 else "vdd"
         lines.append(f"xdrive{bit} {driver_in} 0 0 vdd vdd trim{bit} {DRIVER_CELL}")
+    # the input device's channel is held at vdd, so vref sees its whole gate
     area = INPUT_W * 0.29
     lines += ["xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 lazref",
               f"cload vref 0 {bench.LOAD_PF:g}p",
