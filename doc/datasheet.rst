@@ -371,7 +371,8 @@ Each amplifier's input error is a quadratic in temperature plus a supply
 term. Every resistor, and the mirror ratio, drifts as
 R (1 + TC1 dT + TC2 dT^2) about 27 C, and leakage grows exponentially
 towards 125 C. After a supply ramp, V_REF stays at vss for the
-hold delay and then rises with the time constant R_L (C_F + load).
+hold delay and then rises with the time constant R_L (C_F + load). A
+supply that falls below 99% of its value restarts this sequence.
 
 8.2 Parameters
 --------------
@@ -426,7 +427,9 @@ by 0.125 mV from 1.8 to 1.98 V (0.69 mV/V, a rejection of 63 dB at DC).
 
 The model takes the core's release to be the moment the supply reaches 99%
 of its value, so its start-up time leaves out the core's own start (the
-model gives 110.9 us at tt, the transistors 103 to 143 us).
+model gives 110.9 us at tt, the transistors 103 to 143 us). It restarts on
+every dip below that level, while the circuit rides through the dips that
+leave its core running, so for those the model gives the worst case.
 
 8.3 Use
 -------
@@ -435,7 +438,9 @@ The model has the ports vdd, temp_c (real), trim[4:0] and vref (real), with
 its parameters as SystemVerilog parameters. Its tasks dc_output and
 operating_point give the DC value and the core's operating point directly.
 `model/lazref_model_tb.sv` evaluates a list of supply, temperature and code
-points (+points=FILE) or a supply ramp (+ramp_us, +stop_us, +vdd, +temp).
+points (+points=FILE) or a supply ramp (+ramp_us, +stop_us, +vdd, +temp),
+to which +dip_level, +dip_at_us, +dip_fall_us, +dip_hold_us and
++dip_rise_us add a supply dip.
 `make sweeps` runs the model bench at the three corners and writes
 `doc/model_sweeps.csv` (V_REF in mV of every code at every 5 C) and the
 code sweep picture of section 4.

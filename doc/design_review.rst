@@ -494,8 +494,14 @@ in `signoff/pending` with the cells. Results name the run that made them.
      - `make startup-grid` runs the start-up bench over the whole grid;
        the release comparator's pair is wider, so the kick ends at the trip
        at 125 C.
-     - `make startup-grid` (design notes 4.2): worst overshoot 2.79% and
-       worst settling 186.26 us over 60 points (8.78% before the mend);
+     - `make startup-grid` (design notes 4.2): worst overshoot 3.908% and
+       worst settling 183.84 us over 60 points (8.78% before the mend);
        project rows startup_overshoot at every corner and
-       startup_cold_high (179.0 us). The 160 us margin is open in
+       startup_cold_high (177.97 us). The 160 us margin is open in
        `signoff/pending` (startup_margin).
+   * - 44
+     - After a supply dip from the running state to 0.75 to 1.1 V, the
+       core stays off or V_REF returns through R_F C_F.
+     - serious
+     - The release comparator is biased from vcas, with a third input.
+     - Project row startup_dip; `make startup-dip-grid`.

@@ -48,7 +48,10 @@ At power-up the start-up circuit pulls vg down until the drop across R0
 shows that Q1 conducts. It holds vl, and vref through the closed bypass, at
 vss until an RC delay after that release, so the output leg's surplus never
 reaches C_F. C_F then charges through R_L with R_F bypassed, and the bypass
-opens at least 160 us later, once V_REF has settled.
+opens at least 160 us later, once V_REF has settled. The release
+comparator is biased from the cascode bias, which is present whenever the
+supply is, so a supply dip that stops the core pulls its output low again
+and the whole sequence runs again when the supply returns.
 
 ## 2. Results
 
@@ -324,6 +327,7 @@ results are recorded in the design notes with the run that made them.
 | `make sweeps` | model V_REF of every code every 5 C at each corner, `doc/model_sweeps.csv` and its picture | datasheet section 8 |
 | `make plots` | the datasheet's curves from the whole circuit, extracted core | datasheet section 4 |
 | `make startup-grid` | start-up at every crossing of tt, ss, ff, sf and fs, 1.62 and 1.98 V, -40, 27 and 125 C, low and high passives, extracted core | design notes, section 4 |
+| `make startup-dip-grid` | recovery from supply dips to 0 to 1.5 V in 0.1 V steps at the same 60 points, extracted core | design notes, section 4 |
 | `make older-card` | tc at tt with the coefficient of the kit's older body model (tc1 without its sheet term) | datasheet section 3 |
 
 ## 9. Contents
