@@ -96,9 +96,9 @@ are given in the next table.
      - Source
    * - Untrimmed V_REF at code 16 (function)
      - 570 to 630 mV
-     - 601.90 mV
-     - 602.34 mV
-     - 601.06 mV
+     - 601.91 mV
+     - 602.35 mV
+     - 601.07 mV
      - extracted
    * - Trimmed V_REF at 27 C (vref)
      - 598.2 to 601.8 mV
@@ -108,7 +108,7 @@ are given in the next table.
      - extracted
    * - Trimmed V_REF over 20 mismatch samples (vref_mismatch)
      - 598.2 to 601.8 mV
-     - 598.84 to 600.89 mV
+     - 598.89 to 600.90 mV
      -
      -
      - extracted
@@ -120,7 +120,7 @@ are given in the next table.
      - extracted
    * - Worst box TC of 20 mismatch samples (tc_mismatch)
      - at most 60 ppm/C
-     - 29.20 ppm/C
+     - 27.86 ppm/C
      -
      -
      - extracted
@@ -138,9 +138,9 @@ are given in the next table.
      - extracted, .noise
    * - PSRR at 1 kHz (psrr_1k)
      - at least 45 dB
-     - 83.9 dB
+     - 83.7 dB
      - 69.6 dB
-     - 84.3 dB
+     - 84.2 dB
      - extracted
    * - Supply current at 27 C (supply_current)
      - at most 50 uA
@@ -150,25 +150,25 @@ are given in the next table.
      - extracted
    * - Start-up to 1% after a 10 us ramp, -40, 27 and 125 C (startup)
      - at most 200 us
-     - 103.0 to 142.5 us
-     - up to 177.9 us
-     - up to 114.8 us
+     - 89.5 to 141.3 us
+     - up to 175.2 us
+     - up to 112.3 us
      - extracted
    * - Start-up circuit current once the core runs (startup_idle)
      - at most 50 nA
-     - 35.0 nA
-     - 37.7 nA
-     - 40.5 nA
+     - 29.9 nA
+     - 25.5 nA
+     - 38.6 nA
      - extracted
    * - Phase margin of the A0, A1 and A2 loops (stability)
      - at least 45 deg
-     - 65.4, 116.6, 112.8 deg
-     - 54.8, 115.2, 110.8 deg
-     - 75.9, 118.2, 117.0 deg
+     - 65.3, 116.6, 112.8 deg
+     - 54.7, 115.2, 110.8 deg
+     - 75.8, 118.2, 117.0 deg
      - extracted
    * - Settling within 0.1% after a code change at 27 C, 16 to 15, 0, 31 and 17 (code_step rows)
      - at most 10 ms
-     - 0.031, 0.067, 0.065, 0.044 ms
+     - 0.032, 0.067, 0.065, 0.044 ms
      - 0.087, 0.086, 0.055 ms (to 0, 31, 17)
      - 0.053, 0.051, 0.036 ms (to 0, 31, 17)
      - extracted
@@ -180,7 +180,7 @@ are given in the next table.
      - model against extracted
 
 Every row is met. The figures above come from the whole sign-off run of
-commit ce33275. The poly resistor keeps its temperature coefficient in every
+commit d6f7c99. The poly resistor keeps its temperature coefficient in every
 simulation: the kit's res_xhigh_po body is a resistor whose value is an
 equation of its own voltage, ngspice drops the tc1 and tc2 of its card for
 such a resistor, and the project's copy of the kit's resistor file puts the
@@ -190,7 +190,8 @@ gives tc1 = -1.47e-3 without the sheet term, and with it the trimmed V_REF
 of this design has a box TC of 25.91 ppm/C at tt (slope -25.9 ppm/C,
 `make older-card`, commit e18f285). The design is centred on the card that
 the sign-off loads. The stretch TC of 10 ppm/C is met at every corner.
-Over 200 mismatch samples at tt (`make mismatch`, design notes 4.4) the
+Over 200 mismatch samples at tt (`make mismatch` on commit 1bd967e,
+before the start-up change of design notes 1.57; design notes 4.4) the
 trimmed V_REF at 27 C has a mean of 599.866 mV and a sigma of 0.618 mV with
 no sample outside 600 mV +-0.3%, and the end-to-end slope has a sigma of
 12.28 ppm/C; 8 samples stopped in the bench before giving a figure.
@@ -407,7 +408,7 @@ from -40 to 125 C on transistors, evaluates the model at the same code and
 temperatures, and prints max_error_mv, with the error at codes 0 and 31 at
 27 C and the model's start-up time. The residual of each corner is printed
 in the run's log every 5 C. The figures of `signoff sim signoff/lazref.toml
-model` at each corner, in the whole sign-off run of commit ce33275, are
+model` at each corner, in the whole sign-off run of commit d6f7c99, are
 given in the next table.
 
 ============================= ========= ========= =========
@@ -418,6 +419,7 @@ mean error                    -0.012 mV -0.017 mV -0.012 mV
 error at code 0, 27 C         0.035 mV  0.036 mV  0.026 mV
 error at code 31, 27 C        0.053 mV  0.057 mV  0.044 mV
 start-up to 1% (model)        110.9 us  160.8 us  71.6 us
+recovery after a dip (model)  110.9 us  160.8 us  71.6 us
 ============================= ========= ========= =========
 
 The supply term is not compared by a row. At tt the model, with the
@@ -427,7 +429,7 @@ by 0.125 mV from 1.8 to 1.98 V (0.69 mV/V, a rejection of 63 dB at DC).
 
 The model takes the core's release to be the moment the supply reaches 99%
 of its value, so its start-up time leaves out the core's own start (the
-model gives 110.9 us at tt, the transistors 103 to 143 us). It restarts on
+model gives 110.9 us at tt, the transistors 89.5 to 141.3 us). It restarts on
 every dip below that level, while the circuit rides through the dips that
 leave its core running, so for those the model gives the worst case.
 

@@ -500,8 +500,9 @@ in `signoff/pending` with the cells. Results name the run that made them.
        startup_cold_high (177.97 us). The 160 us margin is open in
        `signoff/pending` (startup_margin).
    * - 44
-     - After a supply dip from the running state to 0.75 to 1.1 V, the
-       core stays off or V_REF returns through R_F C_F.
+     - After a supply dip to 0.75 to 1.1 V the core stays off, or V_REF
+       returns through R_F C_F.
      - serious
-     - The release comparator is biased from vcas, with a third input.
-     - Project row startup_dip; `make startup-dip-grid`.
+     - Comparator biased from vcas, with a third input.
+     - Row startup_dip: 171.84 us at slow (commit d6f7c99);
+       `make startup-dip-grid`.

@@ -57,7 +57,7 @@ and the whole sequence runs again when the supply returns.
 
 The table below gives each row with its figure from the whole sign-off run
 of this revision (`make test`, which runs every configuration in `signoff/`),
-`.ci/run` on a clean clone of commit ce33275 with an empty HOME. That run
+`.ci/run` on a clean clone of commit d6f7c99 with an empty HOME. That run
 ended SIGNOFF PASS for all three configurations. Unless the source says schematic, every figure comes from the
 whole circuit with the core extracted from its layout (capacitance only,
 parallel fingers merged) and the other blocks on their schematics,
@@ -70,22 +70,22 @@ is ss at 1.62 V and -40 C with high resistors and capacitors, fast is ff at
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| core_function, untrimmed V_REF at code 16 | 570 to 630 mV | 601.90 mV | 602.34 mV (slow) | extracted, lazref_core.toml |
-| function_typical, untrimmed V_REF at code 16 | 570 to 630 mV | 601.90 mV | tt | extracted |
-| function, untrimmed V_REF at code 16 | 570 to 630 mV | 601.90 mV | 602.34 mV (slow) | extracted |
+| core_function, untrimmed V_REF at code 16 | 570 to 630 mV | 601.91 mV | 602.35 mV (slow) | extracted, lazref_core.toml |
+| function_typical, untrimmed V_REF at code 16 | 570 to 630 mV | 601.91 mV | tt | extracted |
+| function, untrimmed V_REF at code 16 | 570 to 630 mV | 601.91 mV | 602.35 mV (slow) | extracted |
 | vref, trimmed V_REF at 27 C | 598.2 to 601.8 mV | 599.85 mV | 599.40 mV (fast) | extracted |
-| vref_mismatch, 20 samples at tt | 598.2 to 601.8 mV | 598.84 to 600.89 mV | | extracted |
+| vref_mismatch, 20 samples at tt | 598.2 to 601.8 mV | 598.89 to 600.90 mV | | extracted |
 | tc, box method, -40 to 125 C | at most 25 ppm/C | 2.71 ppm/C | 3.68 ppm/C (fast) | extracted |
-| tc_mismatch, 20 samples at tt | at most 60 ppm/C | 1.85 to 29.20 ppm/C | | extracted |
+| tc_mismatch, 20 samples at tt | at most 60 ppm/C | 3.40 to 27.86 ppm/C | | extracted |
 | tc_stretch (stretch) | at most 10 ppm/C | 2.71 ppm/C | | extracted |
 | noise_1k into 10 pF | at most 500 nV/rtHz | 144.2 nV/rtHz | 144.2 nV/rtHz (tt) | extracted, .noise |
 | noise_1k_schematic into 10 pF | at most 500 nV/rtHz | 144.2 nV/rtHz | 144.2 nV/rtHz (tt) | schematic, .noise |
 | noise_integrated, 10 Hz to 100 kHz (stretch) | at most 150 uVrms | 44.1 uVrms | 44.5 uVrms (slow) | extracted, .noise |
-| psrr_1k | at least 45 dB | 83.9 dB | 69.6 dB (slow) | extracted |
+| psrr_1k | at least 45 dB | 83.7 dB | 69.6 dB (slow) | extracted |
 | supply_current | at most 50 uA | 30.2 uA | | extracted |
-| startup, 1% after a 10 us ramp | at most 200 us | 103.0 to 142.5 us | 177.9 us (slow, -40 C) | extracted |
-| startup_idle | at most 50 nA | 35.0 nA | 40.5 nA (fast) | extracted |
-| stability_a0, phase margin | at least 45 deg | 65.4 deg | 54.8 deg (slow) | extracted |
+| startup, 1% after a 10 us ramp | at most 200 us | 89.5 to 141.3 us | 175.2 us (slow, -40 C) | extracted |
+| startup_idle | at most 50 nA | 29.9 nA | 38.6 nA (fast) | extracted |
+| stability_a0, phase margin | at least 45 deg | 65.3 deg | 54.7 deg (slow) | extracted |
 | stability_a1, phase margin | at least 45 deg | 116.6 deg | 115.2 deg (slow) | extracted |
 | stability_a2, phase margin | at least 45 deg | 112.8 deg | 110.8 deg (slow) | extracted |
 | model, model against transistors, -40 to 125 C | at most 1 mV | 0.175 mV | 0.209 mV (slow) | model against extracted |
@@ -101,11 +101,12 @@ The project's own rows are given in the next table, from the same run.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| startup_overshoot, peak above final | at most 5% | 0.000% | 0.003% (slow, 27 C) | extracted |
-| startup_cold_high, slow at 1.98 V and -40 C | at most 200 us | | 179.0 us (slow) | extracted |
-| startup_offset, adverse A0 and release offsets | at most 200 us | 96.9 to 142.9 us | 174.1 us (slow, -40 C) | extracted |
-| startup_offset_overshoot | at most 5% | 0.004 to 0.008% | 0.028% (slow, 27 C) | extracted |
-| code_step, 0.1% after code 16 to 15 | at most 10 ms | 0.031 ms | | extracted |
+| startup_overshoot, peak above final | at most 5% | 0.000 to 0.068% | 0.522% (fast, 125 C) | extracted |
+| startup_cold_high, slow at 1.98 V and -40 C | at most 200 us | | 178.0 us (slow) | extracted |
+| startup_offset, adverse A0 and release offsets | at most 200 us | 92.4 to 143.3 us | 161.5 us (slow, -40 C) | extracted |
+| startup_offset_overshoot | at most 5% | 0.000 to 0.642% | 1.541% (fast, 27 C) | extracted |
+| startup_dip, 1% after a dip to 0.75, 0.9 and 1.1 V | at most 200 us | 100.6 to 135.3 us | 171.8 us (slow, -40 C) | extracted |
+| code_step, 0.1% after code 16 to 15 | at most 10 ms | 0.032 ms | | extracted |
 | code_step_down, 16 to 0, at 27 C | at most 10 ms | 0.067 ms | 0.087 ms (slow) | extracted |
 | code_step_up, 16 to 31, at 27 C | at most 10 ms | 0.065 ms | 0.086 ms (slow) | extracted |
 | code_step_lsb, 16 to 17, at 27 C | at most 10 ms | 0.044 ms | 0.055 ms (slow) | extracted |
@@ -128,23 +129,26 @@ the 192 samples that finished exceeds 60 ppm/C, but 8 samples stopped in
 the bench before giving a figure (design notes 4.4).
 
 The time of each part of that run is given in the next table, from the
-part times that `.ci/run` and the Makefile print. The 200-sample mismatch
-run of design notes 4.4 ran beside it on 5 of the 8 cores, so the machine
+part times that `.ci/run` and the Makefile print. The supply-dip grid of
+`make startup-dip-grid` ran beside it in 8 jobs at nice 19, so the machine
 was oversubscribed.
 
 | part | wall time |
 |---|---|
-| make typical (models, layout, extraction, function at tt) | 76 s |
-| tests (pytest, 498 tests) | 32 s |
-| signoff/lazref_core.toml | 69 s |
-| signoff/lazref.toml, of which its three faults 379 s | 3047 s |
-| signoff/lazref_schematic.toml | 69 s |
-| whole `.ci/run` | 55 min 3 s |
+| make typical (models, layout, extraction, function at tt) | 173 s |
+| tests (pytest, 543 tests) | 43 s |
+| signoff/lazref_core.toml | 267 s |
+| signoff/lazref.toml, of which its three faults 1270 s | 5620 s |
+| signoff/lazref_schematic.toml | 175 s |
+| whole `.ci/run` | 1 h 44 min 55 s |
 
-`/usr/bin/time -v` gave 12,587 s of user and 102 s of system time, 211.5
+`/usr/bin/time -v` gave 37,442 s of user and 173 s of system time, 626.9
 core-minutes, against the budget of 150 core-minutes and 30 minutes of wall
-time on 8 cores (Lazref architecture, section 4). With the machine shared,
-neither figure shows the budget, and the item stands in `signoff/pending`.
+time on 8 cores (Lazref architecture, section 4). signoff/lazref_core.toml,
+whose core and benches did not change, took 267 s against 69 s in the run
+before (commit ce33275), which points at the shared machine more than at
+the new startup_dip row. Neither figure shows the budget, and the item
+stands in `signoff/pending`.
 
 ## 3. Set-up
 
