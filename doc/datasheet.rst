@@ -335,15 +335,29 @@ C_F and slows the settling after a code change and at start-up.
 At power-up the start-up circuit pulls vg down with about 4 uA until the
 drop across R0 shows that Q1 conducts (design notes 1.44 to 1.47). It holds
 vl, and vref through the closed bypass, at vss for an RC delay of 35 us at
-tt (27 to 44 us over the corners, the model bench's start-up leaf runs)
+tt (21 us at fast and 52 us at slow, the model bench's start-up leaf runs)
 after that release, so the surplus of the output leg while vg is pulled
 down never reaches C_F. C_F then charges through R_L, with a time constant
-of 14.7 us at tt (11.4 to 18.6 us, R_L and C_F from the same runs), and the
-bypass opens at least 160 us later, once V_REF has settled. In the whole
-run (extracted), V_REF reaches 1% of its final value 113 to 125 us after
-the start of the ramp at tt and within 162 us at every corner and
-temperature, with an overshoot of at most 1.41% (fast, 125 C). Once the
-core runs, the start-up circuit draws at most 41 nA.
+of 14.4 us at tt (8.8 us at fast and 21.6 us at slow, R_L and C_F from the
+same runs), and the bypass opens at least 160 us later, once V_REF has
+settled. The start-up times after a 10 us supply ramp, and the start-up
+circuit's current once the core runs, are the startup and startup_idle rows
+of section 3. The peak of V_REF above its final value in those runs is at
+most 0.52% (fast, 125 C, project row startup_overshoot).
+
+The release comparator is biased from the cascode bias, which is present
+whenever the supply is, and its output follows the drop across R0. A
+supply dip that stops the core therefore turns the kick on again, and hold
+rises and empties the bypass timer and the code-change timer, so the whole
+sequence runs again when the supply returns; a dip that leaves the core
+running is ridden through. In the project row startup_dip, vdd falls from
+the running state in 5 us to 0.75, 0.9 and 1.1 V, stays there 20 us and
+returns in 10 us, with 100 pF at the supply pin, the trim pins driven by
+inverters on vdd and V_REF into 10 pF and an amplifier's input gate. V_REF
+is back within 1% of its final value 100.6 to 135.3 us after the start of
+the return at tt, 171.8 us at slow and 106.1 us at fast (the worst of the
+three levels, each at -40 C, in the whole sign-off run named in section
+3).
 
 8. Model
 ========
