@@ -335,7 +335,8 @@ C_F and slows the settling after a code change and at start-up.
 At power-up the start-up circuit pulls vg down with about 4 uA until the
 drop across R0 shows that Q1 conducts (design notes 1.44 to 1.47). It holds
 vl, and vref through the closed bypass, at vss for an RC delay of 35 us at
-tt (21 us at fast and 52 us at slow, the model bench's start-up leaf runs)
+tt (21 us at fast and 52 us at slow, the model bench's start-up leaf runs
+in the whole sign-off run named in section 3)
 after that release, so the surplus of the output leg while vg is pulled
 down never reaches C_F. C_F then charges through R_L, with a time constant
 of 14.4 us at tt (8.8 us at fast and 21.6 us at slow, R_L and C_F from the
